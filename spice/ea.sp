@@ -1,0 +1,86 @@
+* ==============================================================================
+* ea.sp : split-length error amplifier with indirect compensation
+* ==============================================================================
+
+.subckt ea vin vss vref ss fb gate drive vout ibias amp_en isense
+
+* ------------------------------------------------------------------------------
+* Enable
+* ------------------------------------------------------------------------------
+Xinv_n    amp_en_b amp_en   vss   vss  sg13_hv_nmos w=1u    l=0.45u ng=1 as=0.30p  ad=0.30p  ps=2.6u    pd=2.6u
+Xinv_p    amp_en_b amp_en   vin   vin  sg13_hv_pmos w=2u    l=0.40u ng=1 as=0.60p  ad=0.60p  ps=4.6u    pd=4.6u
+
+* holds pb at vin and o1 at vss while the amplifier is off
+Xpb_off   pb       amp_en   vin   vin  sg13_hv_pmos w=1u    l=0.40u ng=1 as=0.30p  ad=0.30p  ps=2.6u    pd=2.6u
+Xo1_off   o1       amp_en_b vss   vss  sg13_hv_nmos w=1u    l=0.45u ng=1 as=0.30p  ad=0.30p  ps=2.6u    pd=2.6u
+
+* ------------------------------------------------------------------------------
+* Local bias line with load-adaptive share
+* ------------------------------------------------------------------------------
+* The loop stays stable only if the amplifier's gm follows the pass device's
+* gm over most of its 30:1 range, so the sense share is large. The line carries
+* 1 uA at no load and about 32 uA at 10 mA.
+
+* half of the 2 uA input diode
+Xref      nsum     ibias    vss   vss  sg13_hv_nmos w=2u    l=4u    ng=1 as=0.60p  ad=0.60p  ps=4.6u    pd=4.6u
+* sense diode takes 1/200 of the pass current, 50 uA at 10 mA
+Xsense_d  isense   isense   vss   vss  sg13_hv_nmos w=10u   l=1u    ng=1 as=3.00p  ad=3.00p  ps=20.6u   pd=20.6u
+* 0.62 share, 31 uA at 10 mA
+Xsense_m  nsum     isense   vss   vss  sg13_hv_nmos w=6.2u  l=1u    ng=1 as=1.86p  ad=1.86p  ps=13.0u   pd=13.0u
+* wide switch, its drop stays under 10 mV
+Xen       pb       amp_en   nsum  vss  sg13_hv_nmos w=4u    l=0.45u ng=1 as=1.20p  ad=1.20p  ps=8.6u    pd=8.6u
+* wide diode keeps VSG under 1 V at 32 uA
+Xpb       pb       pb       vin   vin  sg13_hv_pmos w=16u   l=2u    ng=1 as=4.80p  ad=4.80p  ps=32.6u   pd=32.6u
+
+* ------------------------------------------------------------------------------
+* Input stage
+* ------------------------------------------------------------------------------
+* 4:1 copy of pb, 4 uA tail at no load and about 128 uA at 10 mA
+Xtail     tail     pb       vin   vin  sg13_hv_pmos w=64u   l=2u    ng=4 as=19.2p  ad=19.2p  ps=128.6u  pd=128.6u
+
+* Soft-start boost of 3 times the tail, cut off once ss passes vin - |Vth|.
+* It keeps the tail slew I/Cco above the ramp while VOUT comes up at no load.
+Xboost_sw boost    ss       vin   vin  sg13_hv_pmos w=8u    l=0.40u ng=1 as=2.40p  ad=2.40p  ps=16.6u   pd=16.6u
+Xboost    tail     pb       boost vin  sg13_hv_pmos w=192u  l=2u    ng=8 as=57.6p  ad=57.6p  ps=384.6u  pd=384.6u
+
+* Small long pair in strong inversion. Its gm must stay below the split-node gm
+* for the inner loop to keep its margin. Each device is 32 um2 for matching.
+* The body of each device is tied to the tail in the pair's own n-well.
+Xin_ref   d1       vref     tail  tail sg13_hv_pmos w=4u    l=8u    ng=1 as=1.20p  ad=1.20p  ps=8.6u    pd=8.6u
+Xin_ss    d1       ss       tail  tail sg13_hv_pmos w=4u    l=8u    ng=1 as=1.20p  ad=1.20p  ps=8.6u    pd=8.6u
+Xin_fb    o1       fb       tail  tail sg13_hv_pmos w=4u    l=8u    ng=1 as=1.20p  ad=1.20p  ps=8.6u    pd=8.6u
+
+* Split-length loads. The lower half runs in triode and the upper half sets a
+* low-impedance split node, wide for gm/ID near 20 at no load.
+Xload1_hi d1       d1       xa    vss  sg13_hv_nmos w=24u   l=1u    ng=2 as=7.20p  ad=7.20p  ps=48.6u   pd=48.6u
+Xload1_lo xa       d1       vss   vss  sg13_hv_nmos w=24u   l=1u    ng=2 as=7.20p  ad=7.20p  ps=48.6u   pd=48.6u
+Xload2_hi o1       d1       xb    vss  sg13_hv_nmos w=24u   l=1u    ng=2 as=7.20p  ad=7.20p  ps=48.6u   pd=48.6u
+Xload2_lo xb       d1       vss   vss  sg13_hv_nmos w=24u   l=1u    ng=2 as=7.20p  ad=7.20p  ps=48.6u   pd=48.6u
+
+* ------------------------------------------------------------------------------
+* Second stage
+* ------------------------------------------------------------------------------
+* The second stage sinks the current of a PMOS diode that the pass device
+* mirrors 13.3:1, so the gate node stays low-impedance and its pole follows
+* the pass device's gm from no load to 10 mA.
+
+* 3 uA at no load and 750 uA at 10 mA, with VGS under 0.9 V
+Xcs       drive    o1       vss   vss  sg13_hv_nmos w=100u  l=0.5u  ng=4 as=30.0p  ad=30.0p  ps=200.6u  pd=200.6u
+* pass device over this diode is 600u/45u
+Xdrv      drive    drive    vin   vin  sg13_hv_pmos w=45u   l=0.45u ng=3 as=13.5p  ad=13.5p  ps=90.6u   pd=90.6u
+
+* ------------------------------------------------------------------------------
+* Compensation
+* ------------------------------------------------------------------------------
+* Cco sets the outer crossover near beta*gm1/Cco. C1 holds the inner loop
+* through Cco, the mirror and the driver to a single pole at no load, and Ccg
+* damps the gate node at the middle of the load range.
+
+* Ccg 2 pF from the pass gate into the output-side split node
+Xccg      gate     xb       cap_cmim w=36.5u l=36.5u
+* Cco 2 pF from VOUT into the diode-side split node
+Xcco      vout     xa       cap_cmim w=36.5u l=36.5u
+* C1 12 pF at the first-stage output
+Xc1       o1       vss      cap_cmim w=89.4u l=89.4u
+
+.ends ea
