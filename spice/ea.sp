@@ -27,6 +27,15 @@ Xref      nsum     ibias    vss   vss  sg13_hv_nmos w=2u    l=4u    ng=1 as=0.60
 Xsense_d  isense   isense   vss   vss  sg13_hv_nmos w=10u   l=1u    ng=1 as=3.00p  ad=3.00p  ps=20.6u   pd=20.6u
 * 0.62 share, 31 uA at 10 mA
 Xsense_m  nsum     isense   vss   vss  sg13_hv_nmos w=6.2u  l=1u    ng=1 as=1.86p  ad=1.86p  ps=13.0u   pd=13.0u
+* Soft-start boost of 10 uA into the line while ss is below about 0.9 V. It
+* settles the line within 200 ns of amp_en and lifts the tail to about 44 uA,
+* so that the first stage can slew C1 faster than the ramp asks.
+Xss_inv_p ss_b     ss       vin   vin  sg13_hv_pmos w=1u    l=2u    ng=1 as=0.30p  ad=0.30p  ps=2.6u    pd=2.6u
+Xss_inv_n ss_b     ss       vss   vss  sg13_hv_nmos w=1u    l=2u    ng=1 as=0.30p  ad=0.30p  ps=2.6u    pd=2.6u
+Xboost_sw nsum     ss_b     boost vss  sg13_hv_nmos w=4u    l=0.45u ng=1 as=1.20p  ad=1.20p  ps=8.6u    pd=8.6u
+* five times the 2 uA input diode
+Xboost    boost    ibias    vss   vss  sg13_hv_nmos w=20u   l=4u    ng=2 as=6.00p  ad=6.00p  ps=40.6u   pd=40.6u
+
 * wide switch, its drop stays under 10 mV
 Xen       pb       amp_en   nsum  vss  sg13_hv_nmos w=4u    l=0.45u ng=1 as=1.20p  ad=1.20p  ps=8.6u    pd=8.6u
 * wide diode keeps VSG under 1 V at 32 uA
@@ -38,17 +47,12 @@ Xpb       pb       pb       vin   vin  sg13_hv_pmos w=16u   l=2u    ng=1 as=4.80
 * 4:1 copy of pb, 4 uA tail at no load and about 128 uA at 10 mA
 Xtail     tail     pb       vin   vin  sg13_hv_pmos w=64u   l=2u    ng=4 as=19.2p  ad=19.2p  ps=128.6u  pd=128.6u
 
-* Soft-start boost of 3 times the tail, cut off once ss passes vin - |Vth|.
-* It keeps the tail slew I/Cco above the ramp while VOUT comes up at no load.
-Xboost_sw boost    ss       vin   vin  sg13_hv_pmos w=8u    l=0.40u ng=1 as=2.40p  ad=2.40p  ps=16.6u   pd=16.6u
-Xboost    tail     pb       boost vin  sg13_hv_pmos w=192u  l=2u    ng=8 as=57.6p  ad=57.6p  ps=384.6u  pd=384.6u
-
-* Small long pair in strong inversion. Its gm must stay below the split-node gm
-* for the inner loop to keep its margin. Each device is 32 um2 for matching.
-* The body of each device is tied to the tail in the pair's own n-well.
-Xin_ref   d1       vref     tail  tail sg13_hv_pmos w=4u    l=8u    ng=1 as=1.20p  ad=1.20p  ps=8.6u    pd=8.6u
-Xin_ss    d1       ss       tail  tail sg13_hv_pmos w=4u    l=8u    ng=1 as=1.20p  ad=1.20p  ps=8.6u    pd=8.6u
-Xin_fb    o1       fb       tail  tail sg13_hv_pmos w=4u    l=8u    ng=1 as=1.20p  ad=1.20p  ps=8.6u    pd=8.6u
+* W/L of 8 lets the pair pass the boosted tail while it slews C1 in the
+* soft-start, and 32 um2 per device keeps it matched. Each body is tied to the
+* tail in the pair's own n-well.
+Xin_ref   d1       vref     tail  tail sg13_hv_pmos w=16u   l=2u    ng=2 as=4.80p  ad=4.80p  ps=32.6u   pd=32.6u
+Xin_ss    d1       ss       tail  tail sg13_hv_pmos w=16u   l=2u    ng=2 as=4.80p  ad=4.80p  ps=32.6u   pd=32.6u
+Xin_fb    o1       fb       tail  tail sg13_hv_pmos w=16u   l=2u    ng=2 as=4.80p  ad=4.80p  ps=32.6u   pd=32.6u
 
 * Split-length loads. The lower half runs in triode and the upper half sets a
 * low-impedance split node, wide for gm/ID near 20 at no load.
@@ -73,14 +77,17 @@ Xdrv      drive    drive    vin   vin  sg13_hv_pmos w=45u   l=0.45u ng=3 as=13.5
 * Compensation
 * ------------------------------------------------------------------------------
 * Cco sets the outer crossover near beta*gm1/Cco. C1 holds the inner loop
-* through Cco, the mirror and the driver to a single pole at no load, and Ccg
-* damps the gate node at the middle of the load range.
+* through Cco, the mirror and the driver to a single pole at no load. Its
+* 15.6 kohm series resistor adds a zero near 0.85 MHz that restores phase at
+* the crossover, and lets o1 step during the soft-start without charging C1.
+* Ccg damps the gate node at the middle of the load range.
 
 * Ccg 2 pF from the pass gate into the output-side split node
 Xccg      gate     xb       cap_cmim w=36.5u l=36.5u
-* Cco 2 pF from VOUT into the diode-side split node
-Xcco      vout     xa       cap_cmim w=36.5u l=36.5u
-* C1 12 pF at the first-stage output
-Xc1       o1       vss      cap_cmim w=89.4u l=89.4u
+* Cco 3 pF from VOUT into the diode-side split node
+Xcco      vout     xa       cap_cmim w=44.7u l=44.7u
+* C1 12 pF at the first-stage output, through 60 squares of rppd
+Xr1       o1       c1_top   vss      rppd     w=1u    l=60u
+Xc1       c1_top   vss      cap_cmim w=89.4u l=89.4u
 
 .ends ea

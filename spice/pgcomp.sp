@@ -27,6 +27,10 @@ xmn_mirror      mirror       mirror       foot     vss   sg13_hv_nmos  w=2u    l
 * 7.5% wider, so at balance it sinks most of the headroom current below
 xmn_mirror_out  ota_out      mirror       foot     vss   sg13_hv_nmos  w=2.15u l=4u     ng=1  as=0.645p ad=0.645p ps=4.9u   pd=4.9u
 
+* While pg_en is low, ota_out is held at VIN, the bad side, so that the
+* comparator starts from bad and no good pulse can pass when it is enabled.
+xmp_ota_preset  ota_out      pg_en        vin      vin   sg13_hv_pmos  w=0.5u  l=0.4u   ng=1  as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
+
 * pg_en low opens the only path of the OTA current
 xmn_enable      foot         pg_en        vss      vss   sg13_hv_nmos  w=2u    l=0.45u  ng=1  as=0.60p  ad=0.60p  ps=4.6u   pd=4.6u
 
