@@ -70,6 +70,10 @@ xmp_charge      charge       good_raw     vin      vin   sg13_hv_pmos  w=1u    l
 xr_deglitch     charge       bad_filtered vss            rppd          w=0.5u  l=58u    b=11
 xc_deglitch     bad_filtered vss                         cap_cmim      w=26u   l=26u
 
+* While pg_en is low, the filter node is held at VIN without the RC delay.
+* Otherwise it would start at 0, which means good, while VIN ramps up.
+xmp_force_bad   bad_filtered pg_en        vin      vin   sg13_hv_pmos  w=1u    l=0.4u   ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
+
 * direct discharge, so bad falls quickly
 xmn_discharge   bad_filtered good_raw     vss      vss   sg13_hv_nmos  w=1u    l=0.45u  ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
 
@@ -81,8 +85,11 @@ xmn_sharpen     good         bad_filtered vss      vss   sg13_hv_nmos  w=0.5u  l
 * Down-shift to vddl
 * ------------------------------------------------------------------------------
 * Strong pull-up and long pull-down put the threshold near 0.7 V at vddl 1.2 V,
-* so good reads as bad with VIN absent or far down.
+* so good reads as bad with VIN absent or far down. pg_en gates the inverter
+* as a NAND, so that bad holds while VIN ramps and the enables are still off.
 xmp_level       bad          good         vddl     vddl  sg13_hv_pmos  w=2u    l=0.4u   ng=1  as=0.60p  ad=0.60p  ps=4.6u   pd=4.6u
-xmn_level       bad          good         vss      vss   sg13_hv_nmos  w=0.5u  l=4u     ng=1  as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
+xmp_level_en    bad          pg_en        vddl     vddl  sg13_hv_pmos  w=2u    l=0.4u   ng=1  as=0.60p  ad=0.60p  ps=4.6u   pd=4.6u
+xmn_level       bad          good         level_n  vss   sg13_hv_nmos  w=0.5u  l=4u     ng=1  as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
+xmn_level_en    level_n      pg_en        vss      vss   sg13_hv_nmos  w=1u    l=0.45u  ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
 
 .ends pgcomp
