@@ -67,7 +67,7 @@ xpg_load   pg  pg_load  vddl  0  sg13g2_inv_1
 .control
 set num_threads=1
 save vout pg
-tran 0.5n 7u 0 5n
+tran 0.5n 7u 0 2n
 
 * pg is judged high above half of vddl, VOUT low under 92% of 1.20 V
 let pg_while_low = (v(pg) gt $&half) * (v(vout) lt 1.104)
