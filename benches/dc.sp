@@ -50,7 +50,7 @@ vload_set  load_set  0  0
 bload      vout      0  i = ({iload} + v(load_set)) * v(vout) / sqrt(v(vout) * v(vout) + 4e-4)
 cbad       bad       0  5f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12 itl1=500 gminsteps=50
 .nodeset v(vout)=1.2 v(fb)=0.6
 
 .control

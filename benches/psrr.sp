@@ -48,7 +48,7 @@ xload_cap  vout  0  cap_cmim  w=182.5u  l=182.5u
 bload      vout  0  i = {iload} * v(vout) / sqrt(v(vout) * v(vout) + 4e-4)
 cbad       bad   0  5f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12 itl1=500
 .nodeset v(vout)=1.2 v(fb)=0.6
 
 .control

@@ -53,7 +53,7 @@ vload_set  load_set  0  pwl(0 0.1m  5u 0.1m  5.1u 10m  12u 10m  12.1u 0)
 bload      vout      0  i = ({iload} + v(load_set)) * v(vout) / sqrt(v(vout) * v(vout) + 4e-4)
 cbad       bad       0  5f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12 itl1=500
 .nodeset v(vout)=1.2 v(fb)=0.6
 
 .control

@@ -16,7 +16,7 @@ Cco of 8 pF. The probe at fb showed 106 to 119 deg, but the probe at the gate sh
 no load and -55 to -69 deg at 10 mA, and a 10 mA transient oscillated between 0.04 and 1.41 V. The loop
 through Cco crosses near (Cco/Ccg) gm_p/CL, far above the split-node pole gm/Cco. The second stage
 now sinks the current of a PMOS diode that the pass device mirrors 13.3:1, so the gate node is
-low-impedance. The pass device shrank to 600 um, the bias line takes 0.62 of a 1:200 sense copy, the
+low-impedance. The pass device shrank from 1500 to 600 um (later 900 um, see 1.9), the bias line takes 0.62 of a 1:200 sense copy, the
 first stage output carries C1 of 12 pF through 15.6 kohm.
 
 1.2 Wake-up took 3 us
@@ -47,7 +47,11 @@ while pg_en is low, and the vddl inverter became a NAND with pg_en.
 
 With a plain 10 mA current source at VOUT, the operating-point search drove VOUT far below ground
 and the run ended in NaN. The benches use a current sink that fades below 20 mV, with a node set at
-VOUT and fb.
+VOUT and fb. The operating point of the whole core stays fragile: after the pass device was widened,
+one mismatch sample of the dc bench and the step bench at tt stopped with a time step too small at
+the vref node. The benches now add a 1 Tohm shunt on every node and more iterations, and the dc bench
+more gmin steps. Each option set was kept only where a full sign-off run converged at every corner
+and sample.
 
 1.6 vddlok never turned on at VIN 1.98 V with vddl 1.08 V
 ----------------------------------------------------------
@@ -66,3 +70,11 @@ is now 2 uA.
 
 Yosys merged the amp_en and pg_en flops and tied the two ports with a 0 V source. Both flops now
 carry a keep attribute.
+
+1.9 PSRR of 17 dB at slow_cold
+------------------------------
+
+At VIN 1.62 V, -40 C and 10 mA, the 600 um pass device needed its gate at 0.19 V and ran in triode,
+so PSRR at 100 kHz fell to 17.3 dB. The pass device, its sense copy and the driver diode were widened
+by 1.5, to 900 um, 4.5 um and 67.5 um, which keeps every ratio. PSRR at slow_cold is now 24.4 dB and
+the worst phase margin 53.2 deg.

@@ -36,14 +36,14 @@ signoff/snap_rail.toml`` on the schematic.
    * - R3
      - A 0.1 to 10 mA step in 100 ns may lose only 10 pC from 50 pF.
      - serious
-     - No fast path is built. The row is missed (655 to 1179 mV).
+     - No fast path is built. The row is missed (663 to 1181 mV).
      - step bench prints undershoot, peak gate slew and charge lost; listed in signoff/pending.
    * - R4
      - An RC soft-start outruns the loop's slew limit.
      - moderate
      - Linear ramp of 2 uA into 1.67 pF through a third input device, a 0.3 V kick at pass_en,
        and a 10 uA boost of the bias line until the ramp passes about 0.9 V.
-     - wake bench at every corner (wake_time 1.63 us, overshoot 0.003 %); crossings listed in
+     - wake bench at every corner (wake_time 1.58 us, overshoot 0.001 %); crossings listed in
        signoff/pending.
    * - R5
      - VIN rises before vddl and a level shifter settles with the pull-up off.
@@ -78,18 +78,18 @@ signoff/snap_rail.toml`` on the schematic.
    * - S2
      - Releasing 10 mA at VIN 1.98 V drives VOUT toward VIN, and no row looks at it.
      - serious
-     - Project row release_peak (1.32 V) added. It is missed at 1.92 to 1.96 V.
+     - Project row release_peak (1.32 V) added. It is missed at 1.89 to 1.96 V.
      - step bench, row release_peak at VIN 1.98 V; listed in signoff/pending.
    * - S3
      - A 1:1000 sense copy cannot keep the Cco loop stable at 10 mA.
      - serious
      - Confirmed by the gate probe of the first circuit (-55 to -69 deg at 10 mA). Fixed by the
        1:200 sense with a 0.62 share, the low-impedance gate driver, a smaller pass device and
-       the resistor in series with C1.
+       the resistor in series with C1, and later a 900 um pass device for PSRR.
      - loop bench, both probes, 0, 0.1, 1 and 10 mA.
    * - S4
      - The ramp exceeds the loop's slew limit and no-load wake-up is untested.
      - moderate
      - Confirmed in the first wake run, where VOUT reached regulation 3 us after en. Fixed by the
        bias-line boost during the ramp, a pair of W/L 8 and the kick at pass_en.
-     - wake bench with rows wake_time_no_load (1.38 us) and wake_overshoot_no_load (3.6 %).
+     - wake bench with rows wake_time_no_load (1.38 us) and wake_overshoot_no_load (3.7 %).

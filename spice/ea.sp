@@ -70,8 +70,8 @@ Xload2_lo xb       d1       vss   vss  sg13_hv_nmos w=24u   l=1u    ng=2 as=7.20
 
 * 3 uA at no load and 750 uA at 10 mA, with VGS under 0.9 V
 Xcs       drive    o1       vss   vss  sg13_hv_nmos w=100u  l=0.5u  ng=4 as=30.0p  ad=30.0p  ps=200.6u  pd=200.6u
-* pass device over this diode is 600u/45u
-Xdrv      drive    drive    vin   vin  sg13_hv_pmos w=45u   l=0.45u ng=3 as=13.5p  ad=13.5p  ps=90.6u   pd=90.6u
+* pass device over this diode is 900u/67.5u
+Xdrv      drive    drive    vin   vin  sg13_hv_pmos w=67.5u l=0.45u ng=5 as=20.3p  ad=20.3p  ps=135.6u  pd=135.6u
 
 * ------------------------------------------------------------------------------
 * Compensation

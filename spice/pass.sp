@@ -10,11 +10,12 @@
 * ------------------------------------------------------------------------------
 * Pass device and sense copy
 * ------------------------------------------------------------------------------
-* 10 mA at 0.42 V drop with the gate above 0.2 V at slow_cold, shortest hv L
-* 40 fingers of 15 um, kept small because its gm sets the inner loop
-Xpass    vout   gate    vin  vin  sg13_hv_pmos w=600u  l=0.45u ng=40 as=93.0p ad=93.0p ps=624u  pd=624u
+* 60 fingers of 15 um at the shortest hv L. At 600 um the device reached
+* triode at slow_cold and 10 mA, and PSRR fell to 17 dB. Its gm at 10 mA
+* sets the inner loop, so it is kept no wider.
+Xpass    vout   gate    vin  vin  sg13_hv_pmos w=900u  l=0.45u ng=60 as=139p  ad=139p  ps=936u  pd=936u
 * 1:200 copy feeds the amplifier's adaptive bias
-Xsense   isense gate    vin  vin  sg13_hv_pmos w=3u    l=0.45u ng=1  as=0.90p ad=0.90p ps=6.6u  pd=6.6u
+Xsense   isense gate    vin  vin  sg13_hv_pmos w=4.5u  l=0.45u ng=1  as=1.35p ad=1.35p ps=9.6u  pd=9.6u
 
 * ------------------------------------------------------------------------------
 * Power-down pull-up

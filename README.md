@@ -28,20 +28,20 @@ each row of the specification. Every figure comes from the schematic in ngspice,
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| VOUT, 0 to 10 mA, VIN 1.62 and 1.98 V | 1.1951 to 1.2019 V | 1.164 to 1.236 V | met |
-| VOUT with mismatch, 10 samples at tt | 1.1881 to 1.2079 V | 1.164 to 1.236 V | met |
-| Phase margin, 0 and 10 mA, worse of two probes | 53.7 deg | 45 deg (stretch 60) | met, stretch missed |
-| Phase margin, 0.1 and 1 mA (project row) | 72.6 deg | 45 deg | met |
-| Undershoot, 0.1 to 10 mA in 100 ns | 1179 mV | 200 mV | missed |
-| Wake-up time at 10 mA | 1.63 us | 2 us | met |
-| Wake-up overshoot at 10 mA | 0.003 % | 5 % | met |
+| VOUT, 0 to 10 mA, VIN 1.62 and 1.98 V | 1.1956 to 1.2019 V | 1.164 to 1.236 V | met |
+| VOUT with mismatch, 10 samples at tt | 1.1885 to 1.2080 V | 1.164 to 1.236 V | met |
+| Phase margin, 0 and 10 mA, worse of two probes | 53.2 deg | 45 deg (stretch 60) | met, stretch missed |
+| Phase margin, 0.1 and 1 mA (project row) | 72.7 deg | 45 deg | met |
+| Undershoot, 0.1 to 10 mA in 100 ns | 1181 mV | 200 mV | missed |
+| Wake-up time at 10 mA | 1.58 us | 2 us | met |
+| Wake-up overshoot at 10 mA | 0.001 % | 5 % | met |
 | Wake-up time with no load (project row) | 1.38 us | 2 us | met |
-| Wake-up overshoot with no load (project row) | 3.6 % | 5 % | met |
-| PSRR at 100 kHz, 10 mA | 17.3 dB | 20 dB | missed at slow_cold |
+| Wake-up overshoot with no load (project row) | 3.7 % | 5 % | met |
+| PSRR at 100 kHz, 10 mA | 24.4 dB | 20 dB | met |
 | Quiescent current at tt | 53.0 uA | 120 uA | met |
-| Power-down current at fast_hot | 0.011 uA | 1 uA | met |
-| Whole circuit regulates after wake-up, tt | 1.1971 V | 1.164 to 1.236 V | met |
-| Whole circuit regulates after wake-up, all corners | 1.1950 V | 1.164 to 1.236 V | met |
+| Power-down current at fast_hot | 0.014 uA | 1 uA | met |
+| Whole circuit regulates after wake-up, tt | 1.1974 V | 1.164 to 1.236 V | met |
+| Whole circuit regulates after wake-up, all corners | 1.1955 V | 1.164 to 1.236 V | met |
 | pg high while VOUT is under 1.104 V, VIN absent then ramped (project row) | 0 | 0 | met |
 | Peak VOUT after a 10 to 0 mA release at VIN 1.98 V (project row) | 1.96 V | 1.32 V | missed |
 
