@@ -65,7 +65,7 @@ xpg_load   pg  pg_load  vddl  0  sg13g2_inv_1
 
 .control
 set num_threads=1
-save vout pg en xmacro.bias_en xmacro.amp_en xmacro.pass_en xmacro.gate xmacro.xcore.ss xmacro.xcore.xea.o1 xmacro.xcore.xea.pb
+save vout pg en xmacro.bias_en xmacro.amp_en xmacro.pass_en xmacro.gate
 tran 0.5n 3.6u 0 5n
 
 meas tran t_en      when v(en) = $&half rise=1
@@ -83,7 +83,7 @@ echo "vout_at_pg = $&vout_pg"
 
 set wr_singlescale
 set wr_vecnames
-wrdata wake_waves.txt v(vout) v(pg) v(en) v(xmacro.bias_en) v(xmacro.amp_en) v(xmacro.pass_en) v(xmacro.gate) v(xmacro.xcore.ss) v(xmacro.xcore.xea.o1) v(xmacro.xcore.xea.pb)
+wrdata wake_waves.txt v(vout) v(pg) v(en) v(xmacro.bias_en) v(xmacro.amp_en) v(xmacro.pass_en) v(xmacro.gate)
 .endc
 
 .end

@@ -25,7 +25,7 @@ first stage output carries C1 of 12 pF through 15.6 kohm.
 With a pair of W/L 0.5 the first stage could pass only about 6 uA into C1, and VOUT started to rise
 2.7 us after en. The bias line also took over a microsecond to settle from its 1 uA reference into
 the large boost mirror. The pair is now W/L 8, a 10 uA boost into the bias line runs until the ramp
-passes about 0.9 V, the ramp is kicked by 0.3 V at pass_en, and the series resistor lets the first
+passes about 0.9 V, the ramp is kicked by 0.25 V at pass_en, and the series resistor lets the first
 stage output step without charging C1. Wake-up at 10 mA now takes 1.43 us at tt.
 
 1.3 Power-good pulse at enable

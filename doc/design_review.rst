@@ -41,7 +41,7 @@ signoff/snap_rail.toml`` on the schematic.
    * - R4
      - An RC soft-start outruns the loop's slew limit.
      - moderate
-     - Linear ramp of 2 uA into 1.67 pF through a third input device, a 0.3 V kick at pass_en,
+     - Linear ramp of 2 uA into 1.67 pF through a third input device, a 0.25 V kick at pass_en,
        and a 10 uA boost of the bias line until the ramp passes about 0.9 V.
      - wake bench at every corner (wake_time 1.58 us, overshoot 0.001 %); crossings listed in
        signoff/pending.

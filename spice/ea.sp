@@ -27,9 +27,10 @@ Xref      nsum     ibias    vss   vss  sg13_hv_nmos w=2u    l=4u    ng=1 as=0.60
 Xsense_d  isense   isense   vss   vss  sg13_hv_nmos w=10u   l=1u    ng=1 as=3.00p  ad=3.00p  ps=20.6u   pd=20.6u
 * 0.62 share, 31 uA at 10 mA
 Xsense_m  nsum     isense   vss   vss  sg13_hv_nmos w=6.2u  l=1u    ng=1 as=1.86p  ad=1.86p  ps=13.0u   pd=13.0u
+
 * Soft-start boost of 10 uA into the line while ss is below about 0.9 V. It
-* settles the line within 200 ns of amp_en and lifts the tail to about 44 uA,
-* so that the first stage can slew C1 faster than the ramp asks.
+* settles the line within 200 ns of amp_en and raises the tail with it, so
+* that the first stage can slew C1 faster than the ramp asks.
 Xss_inv_p ss_b     ss       vin   vin  sg13_hv_pmos w=1u    l=2u    ng=1 as=0.30p  ad=0.30p  ps=2.6u    pd=2.6u
 Xss_inv_n ss_b     ss       vss   vss  sg13_hv_nmos w=1u    l=2u    ng=1 as=0.30p  ad=0.30p  ps=2.6u    pd=2.6u
 Xboost_sw nsum     ss_b     boost vss  sg13_hv_nmos w=4u    l=0.45u ng=1 as=1.20p  ad=1.20p  ps=8.6u    pd=8.6u
@@ -38,13 +39,14 @@ Xboost    boost    ibias    vss   vss  sg13_hv_nmos w=20u   l=4u    ng=2 as=6.00
 
 * wide switch, its drop stays under 10 mV
 Xen       pb       amp_en   nsum  vss  sg13_hv_nmos w=4u    l=0.45u ng=1 as=1.20p  ad=1.20p  ps=8.6u    pd=8.6u
-* wide diode keeps VSG under 1 V at 32 uA
+* VSG is 0.71 V at no load and 1.20 V at 10 mA (tt)
 Xpb       pb       pb       vin   vin  sg13_hv_pmos w=16u   l=2u    ng=1 as=4.80p  ad=4.80p  ps=32.6u   pd=32.6u
 
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
-* 4:1 copy of pb, 4 uA tail at no load and about 128 uA at 10 mA
+* 4:1 copy of pb, 4.5 uA at no load. At 10 mA it leaves saturation near
+* 50 uA (tt), which bounds how far the amplifier's gm follows the load.
 Xtail     tail     pb       vin   vin  sg13_hv_pmos w=64u   l=2u    ng=4 as=19.2p  ad=19.2p  ps=128.6u  pd=128.6u
 
 * W/L of 8 lets the pair pass the boosted tail while it slews C1 in the
@@ -55,7 +57,8 @@ Xin_ss    d1       ss       tail  tail sg13_hv_pmos w=16u   l=2u    ng=2 as=4.80
 Xin_fb    o1       fb       tail  tail sg13_hv_pmos w=16u   l=2u    ng=2 as=4.80p  ad=4.80p  ps=32.6u   pd=32.6u
 
 * Split-length loads. The lower half runs in triode and the upper half sets a
-* low-impedance split node, wide for gm/ID near 20 at no load.
+* low-impedance split node, wide so that the split-node gm stays above the
+* pair's gm.
 Xload1_hi d1       d1       xa    vss  sg13_hv_nmos w=24u   l=1u    ng=2 as=7.20p  ad=7.20p  ps=48.6u   pd=48.6u
 Xload1_lo xa       d1       vss   vss  sg13_hv_nmos w=24u   l=1u    ng=2 as=7.20p  ad=7.20p  ps=48.6u   pd=48.6u
 Xload2_hi o1       d1       xb    vss  sg13_hv_nmos w=24u   l=1u    ng=2 as=7.20p  ad=7.20p  ps=48.6u   pd=48.6u
@@ -68,7 +71,7 @@ Xload2_lo xb       d1       vss   vss  sg13_hv_nmos w=24u   l=1u    ng=2 as=7.20
 * mirrors 13.3:1, so the gate node stays low-impedance and its pole follows
 * the pass device's gm from no load to 10 mA.
 
-* 3 uA at no load and 750 uA at 10 mA, with VGS under 0.9 V
+* 3 uA at no load and 790 uA at 10 mA, VGS 0.54 and 0.90 V (tt)
 Xcs       drive    o1       vss   vss  sg13_hv_nmos w=100u  l=0.5u  ng=4 as=30.0p  ad=30.0p  ps=200.6u  pd=200.6u
 * pass device over this diode is 900u/67.5u
 Xdrv      drive    drive    vin   vin  sg13_hv_pmos w=67.5u l=0.45u ng=5 as=20.3p  ad=20.3p  ps=135.6u  pd=135.6u

@@ -20,7 +20,7 @@ Xreset   ss        pass_en_b vss vss sg13_hv_nmos w=2u  l=0.45u ng=1 as=0.60p ad
 Xsource  ss        pbias     vin vin sg13_hv_pmos w=4u  l=4u    ng=1 as=1.20p ad=1.20p ps=8.6u pd=8.6u
 Xcap     ss        vss       cap_cmim w=33.3u l=33.3u
 
-* The rise of pass_en lifts ss by about 0.3 V through 0.33 pF. The amplifier
+* The rise of pass_en lifts ss by about 0.25 V through 0.33 pF. The amplifier
 * then starts with its tail steered to the output side, so the first-stage
 * output and the gate are already moving when the ramp begins.
 Xkick    pass_en   ss        cap_cmim w=14.8u l=14.8u
