@@ -7,6 +7,7 @@
 .lib cornerCAP.lib cap_typ
 .include ../spice/bias.sp
 .include ../spice/ea.sp
+.include ../spice/fastpath.sp
 .include ../spice/softstart.sp
 .include ../spice/pass.sp
 .include ../spice/divider.sp
@@ -63,7 +64,7 @@ xload_cap  vout  0  cap_cmim  w=182.5u  l=182.5u
 bload      vout  0  i = {iload} * v(vout) / sqrt(v(vout) * v(vout) + 4e-4)
 cbad       bad   0  5f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .nodeset v(vout)=0 v(fb)=0
 
 .control

@@ -7,6 +7,7 @@
 .lib cornerCAP.lib cap_typ
 .include ../spice/bias.sp
 .include ../spice/ea.sp
+.include ../spice/fastpath.sp
 .include ../spice/softstart.sp
 .include ../spice/pass.sp
 .include ../spice/divider.sp
@@ -22,19 +23,26 @@
 * ------------------------------------------------------------------------------
 * Supplies, reference and static controls
 * ------------------------------------------------------------------------------
-vsupply  vin      0  {vdd}
-vlogic   vddl     0  {vddl}
-vrefsrc  vref_in  0  0.6
+* Each source has its DC value for the operating point and the AC run, and a
+* power-up ramp from 0 V for the transient that checks that point.
+vsupply  vin      0  dc {vdd} pwl(0 0  1u {vdd})
+vlogic   vddl     0  dc {vddl} pwl(0 0  1u {vddl})
+vrefsrc  vref_in  0  dc 0.6 pwl(0 0  1u 0.6)
 rref     vref_in  vref  1k
 ibiassrc vin      ibias  2u
 
-vhigh    high     0  {vddl}
-rbias    high     bias_en  1k
-ramp     high     amp_en   1k
-rpass    high     pass_en  1k
-rpg      high     pg_en    1k
+vhigh    high     0  dc {vddl} pwl(0 0  1u {vddl})
 rtrim1   high     trim1    1k
 rtrim0   0        trim0    1k
+
+* enables in the sequencer's order, 200 ns apart
+vbias_source  bias_source  0  dc {vddl} pwl(0 0  2u 0  2.001u {vddl})
+vamp_source   amp_source   0  dc {vddl} pwl(0 0  2.2u 0  2.201u {vddl})
+vpass_source  pass_source  0  dc {vddl} pwl(0 0  2.4u 0  2.401u {vddl})
+rbias    bias_source  bias_en  1k
+ramp     amp_source   amp_en   1k
+rpg      amp_source   pg_en    1k
+rpass    pass_source  pass_en  1k
 
 * ------------------------------------------------------------------------------
 * Device under test, probes and load
@@ -56,14 +64,24 @@ bload      vout  0  i = {iload} * v(vout) / sqrt(v(vout) * v(vout) + 4e-4)
 cbad       bad   0  5f
 
 .option method=gear reltol=1e-4 rshunt=1e12 itl1=500
+* The enables at VIN level and the soft-start node are set near their rail,
+* so that Newton's first guess is the enabled state. Without them the search at
+* slow_cold fell back to a transient that settled with every enable off. The
+* gate guess runs from 1.2 V at no load to 0.5 V at 10 mA.
 .nodeset v(vout)=1.2 v(fb)=0.6 v(fbtap)=0.6
+.nodeset v(gate)={1.2 - 70 * iload} v(drive)={1.2 - 70 * iload}
+.nodeset v(xcore.ok)=1.6 v(xcore.bias_en_h)=1.6 v(xcore.amp_en_h)=1.6
+.nodeset v(xcore.pass_en_h)=1.6 v(xcore.pg_en_h)=1.6 v(xcore.ss)=1.6
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-print v(vout) v(gate)
+let vout_op = v(vout)
+let gate_op = v(gate)
+set vout_op = "$&vout_op"
+set gate_op = "$&gate_op"
 
 * gate probe
 alter @vprobe_gate[acmag] = 1
@@ -91,6 +109,30 @@ let vd1 = ac3.vd1
 let vg1 = ac3.vg1
 let ig2 = -i(vprobe_fb)
 wrdata tian_fb.txt vd1 vg1 ig2
+alter @iprobe_fb[acmag] = 0
+
+* ------------------------------------------------------------------------------
+* Operating point against a settled transient
+* ------------------------------------------------------------------------------
+* ngspice may reach the operating point only through its transient fallback,
+* which can stop short of the settled state. The same circuit is powered up
+* from 0 V (each DC value set to 0, since ngspice starts a transient from the
+* DC values) and left to settle, and the larger of the VOUT and gate differences
+* is printed, so every run shows whether its AC result stands on a settled
+* point.
+foreach source vsupply vlogic vrefsrc vhigh vbias_source vamp_source vpass_source
+  alter @$source[dc] = 0
+end
+tran 5n 12u 0 20n
+meas tran vout_settled avg v(vout) from=11.5u to=12u > /dev/null
+meas tran gate_settled avg v(gate) from=11.5u to=12u > /dev/null
+let vout_shift = abs(vout_settled - $vout_op)
+let gate_shift = abs(gate_settled - $gate_op)
+let op_shift_mv = 1e3 * vout_shift
+if gate_shift > vout_shift
+  let op_shift_mv = 1e3 * gate_shift
+end
+echo "op_shift_mv = $&op_shift_mv"
 .endc
 
 .end

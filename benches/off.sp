@@ -7,6 +7,7 @@
 .lib cornerCAP.lib cap_typ
 .include ../spice/bias.sp
 .include ../spice/ea.sp
+.include ../spice/fastpath.sp
 .include ../spice/softstart.sp
 .include ../spice/pass.sp
 .include ../spice/divider.sp
@@ -19,6 +20,8 @@
 .param vdd   = 1.98
 .param vddl  = 1.2
 .param iload = 0
+
+.csparam gate_off_level = {vdd - 0.1}
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and static controls
@@ -63,12 +66,12 @@ xload_cap  vout  0  cap_cmim  w=182.5u  l=182.5u
 bload      vout  0  i = {iload} * v(vout) / sqrt(v(vout) * v(vout) + 4e-4)
 cbad       bad   0  5f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .nodeset v(vout)=1.2 v(fb)=0.6
 
 .control
 set num_threads=1
-save vout i(vsupply)
+save vout gate i(vsupply)
 tran 2n 20u 0 20n
 
 * ------------------------------------------------------------------------------
@@ -82,6 +85,12 @@ let ioff     = -supply_average * 1e6
 let vout_off = vout_end
 echo "ioff = $&ioff"
 echo "vout_off = $&vout_off"
+
+* Under load the pull-up must take the gate to VIN at once, with the transient
+* path's droop side held off although VOUT falls.
+meas tran t_gate_off when v(gate)=$&gate_off_level rise=1 td=2u > /dev/null
+let gate_off_ns = (t_gate_off - 2u) * 1e9
+echo "gate_off_ns = $&gate_off_ns"
 .endc
 
 .end

@@ -9,6 +9,7 @@
 .include sg13g2_stdcell.spice
 .include ../spice/bias.sp
 .include ../spice/ea.sp
+.include ../spice/fastpath.sp
 .include ../spice/softstart.sp
 .include ../spice/pass.sp
 .include ../spice/divider.sp
@@ -66,7 +67,9 @@ xpg_load   pg  pg_load  vddl  0  sg13g2_inv_1
 .control
 set num_threads=1
 save vout pg en xmacro.bias_en xmacro.amp_en xmacro.pass_en xmacro.gate
-tran 0.5n 3.6u 0 5n
+* A 5 ns maximum step stopped at fast_hot with no load, with a time step too
+* small at vref 1.44 us into the run. 1 ns goes through at every corner.
+tran 0.5n 3.6u 0 1n
 
 meas tran t_en      when v(en) = $&half rise=1
 meas tran t_pg      when v(pg) = $&half rise=1

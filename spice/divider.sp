@@ -92,7 +92,15 @@ XMTRIM0  trim0_top trim0 trim1_top vss sg13_hv_nmos w=160u l=0.45u ng=8 as=24p a
 * Bleed
 * ------------------------------------------------------------------------------
 
-* about 40 kohm for 30 uA, so the pass device never carries less than 40 uA
-XRBLEED  vout      vss       vss  rppd w=1u l=155u
+* About 240 kohm for 5 uA. The transient path's VOUT clamp carries 25 uA at
+* rest, so the pass device still never carries less than 40 uA.
+XRBLEED  vout      vss       vss  rppd w=0.5u l=465u
+
+* ------------------------------------------------------------------------------
+* Feed-forward
+* ------------------------------------------------------------------------------
+* 2 pF across the 60 kohm above fb puts a zero near 1.3 MHz, so a fast move of
+* VOUT reaches the pair whole instead of halved and without the divider's RC.
+XCFF     vout      fb        cap_cmim w=36.5u l=36.5u
 
 .ends divider
