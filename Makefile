@@ -12,6 +12,7 @@ all: deps seq gmid ea-layout
 include tools/seq.mk
 include tools/gmid.mk
 include tools/layout.mk
+include tools/crossings.mk
 
 # ------------------------------------------------------------------------------
 # Python packages

@@ -71,7 +71,9 @@ cbad       bad   0  5f
 .control
 set num_threads=1
 save vout
-tran 5n 28u 0 20n
+* A 20 ns maximum step stopped at slow_cold during the wake with a time step
+* too small at vref. 2 ns goes through.
+tran 5n 28u 0 2n
 
 * ------------------------------------------------------------------------------
 * Figures

@@ -46,6 +46,8 @@ rtrim0   0        trim0  1k
 * starts from the operating point's arbitrary state, and en rises at 100 ns.
 vclock   clk_in   0  pulse(0 {vddl} 25n 0.2n 0.2n 24.8n 50n)
 rclock   clk_in   clk    1k
+* clock net wire to the sequencer's flops
+cclock   clk      0      20f
 vreset   rst_in   0  pwl(0 0  50n 0  50.2n {vddl})
 rreset   rst_in   rst_n  1k
 venable  en_in    0  pwl(0 0  100n 0  100.2n {vddl})

@@ -78,3 +78,126 @@ At VIN 1.62 V, -40 C and 10 mA, the 600 um pass device needed its gate at 0.19 V
 so PSRR at 100 kHz fell to 17.3 dB. The pass device, its sense copy and the driver diode were widened
 by 1.5, to 900 um, 4.5 um and 67.5 um, which keeps every ratio. PSRR at slow_cold is now 24.4 dB and
 the worst phase margin 53.2 deg.
+
+1.10 Load step lost to C1
+-------------------------
+
+The 0.1 to 10 mA step undershot by 663 to 1181 mV and the release peaked at 1.89 to 1.96 V
+(``signoff run``, schematic). o1 had to rise about 0.4 V through the 12 pF of C1 with a 4.5 uA tail.
+C1 and its resistor were removed, which gave 268 mV at tt (step bench, schematic). The margin that
+C1 held was restored by wider split-length loads (24 to 72 um), and a 2 pF feed-forward capacitor
+across the top of the divider took the undershoot to 207 mV at tt.
+
+1.11 Undershoot set by the tail current
+---------------------------------------
+
+With C1 gone, o1 still slewed on the pair current alone, and VOUT fell for about 15 ns before the pass
+current rose. Four times the no-load tail took the tt undershoot from 185 to 119 mV in a trial run,
+which showed where the delay was. The bias line now has a fixed 6 uA, so the tail carries 25 uA at no
+load, and the undershoot is 129 mV at tt and 148 mV at fast_hot (step bench, extracted amplifier).
+
+1.12 Transient path oscillated as a comparator
+----------------------------------------------
+
+The first transient path fed each sense current into a high-impedance node against a reference, so
+each side switched fully on. The droop side turned the pass device on hard, the rise side then clamped
+VOUT and cut the second stage, and the two sides relaxed into an oscillation between 0.4 and 1.7 V
+(step bench, tt). Each side now feeds its excess current into a diode, so its output is proportional
+to the slope of VOUT above a threshold.
+
+1.13 Pull-up on drive cost the no-load margin
+---------------------------------------------
+
+A rise side that rested at 30 uA in its pull-up took the release peak at fast_hot from 1.35 to 1.30 V,
+but the gate probe at no load fell from 75 to 37 deg at slow_cold. At rest its gm formed a second loop
+around the pass device through the slow no-load gate pole. A 2.4 uA reference now holds the pull-up
+at cut-off until the sense current passes 1.2 uA, and the no-load margin returned to 74 deg at
+slow_cold (loop bench, schematic).
+
+1.14 Droop side fought by the inner loop
+----------------------------------------
+
+A current sunk from drive moves the gate, and Ccg returns that move through the split node to o1,
+which lowers the second stage's current by nearly as much. Raising the droop sink from 10 to 80 times
+its diode left the tt undershoot at 185 to 189 mV in trial runs. The droop side is kept at 10 times, cut
+off at rest, and the undershoot is met by the tail current and the feed-forward capacitor.
+
+1.15 Margin lost in the extracted amplifier
+-------------------------------------------
+
+The first drawn amplifier, simulated in the loop, gave 29 deg at fast_hot and 1 mA. Single
+capacitors added to the schematic showed the cause: 20 fF of wiring between d1 and o1 alone cost 22
+deg, and the grounded wiring of xa, xb and d1 cost 8 deg more. Cco was reduced from 5 to 4 pF and the
+bias line raised to 6 uA, which gave at least 48.7 deg on that layout (loop bench, extracted). The
+wiring was then redrawn: d1 to o1 fell from 20.5 to 2.9 fF and the total wiring from 640 to 357 fF
+(``signoff run signoff/ea.toml``), and every loop point came within 2.3 deg of the schematic's.
+
+1.16 Split-node capacitance has a floor in the devices
+------------------------------------------------------
+
+After the redraw, d1 still has 39 fF to vss, xa 27 fF and xb 16 fF. A strip of the loads alone
+with its strap and tap gives the 39 fF on d1, because Magic counts the gate poly's edges and the
+source stripes beside them as wiring, and each MIM bottom plate faces the substrate (26 fF on xa
+under Cco, 14 fF on xb under Ccg). No routing change removes these. A vss shield beside the long o1
+track did not lower d1 to o1 either (2.97 to 2.95 fF), because the coupling was the track's fringe
+onto the load gates; the long track was replaced by short links.
+
+1.17 Operating points reached only by the fallback
+--------------------------------------------------
+
+The dc bench reached its operating point only through ngspice's transient fallback in 24 of 26 runs,
+and at slow_cold that fallback settled with every enable off. The dc and step benches now power up
+from 0 V in a transient and read settled plateaus. The loop and PSRR benches set the enables, the
+soft-start node and the gate near their levels as node sets, so Newton's method converges directly,
+and each run also powers the circuit up from 0 V and prints the shift of its operating point against
+the settled state (rows loop_operating_point and psrr_operating_point).
+
+1.18 Wake and dc runs stopped with a time step too small
+---------------------------------
+
+With the transient path in, the wake run at fast_hot and no load stopped 1.44 us in with a time step
+too small at vref, and the dc bench at slow_cold stopped the same way during its power-up. The
+maximum step is now 1 ns in the wake bench and 2 ns in the dc bench. Whole-macro runs also stopped
+on the clock net as bad cleared the sequencer's flops, at slow_cold in the wake run and in the
+pg_enable bench, and a 20 fF wire capacitance on clk goes through.
+
+1.19 Power-good pulse with VOUT held near the trip
+--------------------------------------------------
+
+With VOUT held at 1.0 V, pg rose with pass_en while VOUT was 0.94 to 0.96 V. The amplifier's enable
+kicked fb and the pg tap up by 0.15 V, pgcomp's own enable switch first pulled them down by 0.16 V,
+and the one-sided deglitch turned the resulting 40 ns good pulse into about 300 ns of good, which
+the two-flop synchroniser passed. The OTA now runs from bias_en, the deglitch delays both edges
+equally, and the sequencer needs good at five successive edges. The amplifier's kick on the pg tap
+remains (0.537 to 0.608 V at tt, a 95 ns good pulse at the comparator), and the deglitch and the
+hold absorb it.
+
+1.20 Deglitch spread used up the fall budget
+--------------------------------------------
+
+The RC deglitch took 220 to 350 ns from VOUT's fall to bad over the corners, which left nothing of
+the 350 ns budget at slow_cold. Equal mirrored currents into a cap_cmim, against a threshold at
+VIN/2, make the delay C*VIN/(2*I). Low VIN meets the wcs capacitor at slow_cold and high VIN the bcs
+one at fast_hot, so it stays at 232 to 236 ns.
+
+1.21 Wake-up over budget with a symmetric deglitch
+--------------------------------------------------
+
+A symmetric RC and a six-edge hold gave a wake-up of 2.075 us at slow_cold and 10 mA on the first
+circuit. The current-mode deglitch and a five-edge hold brought it to 1.925 us there, and the
+current core gives 1.676 us.
+
+1.22 Power-up seeds did nothing
+-------------------------------
+
+``.ic`` seeds on the level shifters' latches drained into VIN while VIN was 0, so every seed set
+gave the same VOUT, even with vddlok removed. A 1 Gohm leak to vss on one side of each latch now
+sets its state, and with vddlok removed the all-on set reaches 1.675 V, so the bench can fail.
+
+1.23 VIN coupled into VOUT through the droop sense
+--------------------------------------------------
+
+With vddl absent, a 1 us VIN ramp lifted VOUT to 53.5 mV at fast_hot and to 52.8 and 51.0 mV at two
+hot crossings. The transient path's droop sense runs 2 pF from VOUT to a PMOS diode that follows VIN,
+and the 240 kohm bleed loads VOUT less than the old 40 kohm. An NMOS in the pass block now holds VOUT
+at vss while ok is low, and the peak is 8.7 mV at fast_hot.

@@ -8,7 +8,8 @@ snap-rail design review results
 The plan was reviewed before design work by reading and hand calculation. A second review of the
 same plan added cases S1 to S4. The table gives each failing case, its severity, the fix as built
 and the bench or run that covers it. Figures quoted are from ``signoff run
-signoff/snap_rail.toml`` on the schematic.
+signoff/snap_rail.toml``, with the error amplifier as its extracted layout and the other blocks as
+schematics, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +23,9 @@ signoff/snap_rail.toml`` on the schematic.
    * - R1
      - At no load only 40 uA flows in the pass device, so gm_p/CL is near the planned crossover.
      - serious
-     - The amplifier's bias line takes 0.62 of a 1:200 sense copy, from 1 uA at no load to about
-       32 uA at 10 mA. C1 with its series resistor at the first stage holds the no-load margin.
+     - The amplifier's bias line takes 0.62 of a 1:200 sense copy, from 6 uA at no load to about
+       37 uA at 10 mA. Ccg and Cco return into the split nodes, and the split-length loads are
+       72 um wide. The worst margin is 48.85 deg.
      - loop bench at 0 and 10 mA (row phase_margin) and at 0.1 and 1 mA (row
        phase_margin_mid_load), every corner; iq bench.
    * - R2
@@ -36,60 +38,141 @@ signoff/snap_rail.toml`` on the schematic.
    * - R3
      - A 0.1 to 10 mA step in 100 ns may lose only 10 pC from 50 pF.
      - serious
-     - No fast path is built. The row is missed (663 to 1181 mV).
-     - step bench prints undershoot, peak gate slew and charge lost; listed in signoff/pending.
+     - C1 removed, a 25 uA tail at no load, a 2 pF feed-forward capacitor across the top of the
+       divider, and the class-AB transient path (fastpath). Undershoot 113 to 148 mV.
+     - step bench at every corner (rows undershoot and undershoot_stretch), with the charge lost,
+       the delay to the first 10% of the VIN current and the return time printed.
    * - R4
      - An RC soft-start outruns the loop's slew limit.
      - moderate
      - Linear ramp of 2 uA into 1.67 pF through a third input device, a 0.25 V kick at pass_en,
        and a 10 uA boost of the bias line until the ramp passes about 0.9 V.
-     - wake bench at every corner (wake_time 1.58 us, overshoot 0.001 %); crossings listed in
-       signoff/pending.
+     - wake bench at every corner (wake_time 1.676 us, overshoot 0 %), and at the eight crossings
+       by make crossings (doc/crossings_table.md).
    * - R5
      - VIN rises before vddl and a level shifter settles with the pull-up off.
      - serious
-     - vddlok forces every level shifter off while vddl is under about 0.86 V.
-     - vddlok bench (block, VIN ramps of 1 us and 100 us, ok at or below 7 mV); the
-       whole-circuit power-up bench is listed in signoff/pending.
+     - vddlok forces every level shifter off while vddl is under about 0.86 V, and a hold device
+       in the pass block keeps VOUT at vss meanwhile.
+     - power_up bench (whole macro, VIN ramps of 1 us and 100 us with vddl at 0, each latch leaked
+       both ways), row power_up_peak, 8.7 mV at worst; the crossings by make crossings.
    * - R6
      - The level shifter at sf, -40 C, VIN 1.98 V and vddl 1.08 V has the hardest ratio.
      - serious
      - Wide input pull-downs and a narrow long cross-coupled pair.
      - lshift bench at the eight crossings, run once outside CI (flips within 2.5 ns); the
-       whole-circuit wake at that crossing is listed in signoff/pending.
+       whole-circuit wake at the eight crossings by make crossings (doc/crossings_table.md).
    * - R7
      - With VIN absent and vddl up, a VIN-domain 0 read as good and pg rose with VOUT at 0 V.
      - serious
-     - A VIN-domain 0 reads as bad. The vddl inverter is a NAND with pg_en, and the deglitch
-       node is held at bad while pg_en is low.
-     - vin_absent bench, row pg_vin_absent; brown-out listed in signoff/pending.
+     - A VIN-domain 0 reads as bad. The vddl inverter is a NAND with pg_en.
+     - vin_absent bench, row pg_vin_absent; brown_out bench (whole macro at 10 mA, VIN to 0.6 V and
+       back), rows brown_out_fall (277 ns at worst), brown_out_false and brown_out_recovery.
    * - R8
      - A legal step dips below the trip and pg chatters, or freezes high without a clock.
      - moderate
-     - About 20 mV of hysteresis, a deglitch of 220 to 350 ns, and an asynchronous clear of pg.
-     - pgcomp bench (a 150 ns dip does not pass), seq bench (pg clears in under 1 ns with the
-       clock stopped), step bench row pg_load_step (missed with the undershoot).
+     - About 20 mV of hysteresis, a current-mode deglitch that delays both edges by 232 to 236 ns,
+       and an asynchronous clear of pg.
+     - pgcomp bench, rows pg_dip, pg_good_pulse and pg_deglitch; seq bench, rows seq_pg_stopped
+       and seq_pg_hold; step bench, row pg_load_step.
    * - S1
      - The planned fast path couples VOUT into an NMOS pull-down, which has the wrong sign.
      - serious
-     - The fast path was redrawn with a PMOS sense and an NMOS mirror, then left out when the gate
-       driver became low-impedance.
-     - step bench; the undershoot row stays open.
+     - The transient path senses VOUT through cap_cmim into diodes. A falling VOUT pulls current
+       out of a PMOS diode, whose excess turns on a sink on drive; a rising VOUT pushes current into
+       an NMOS diode, whose copies clamp VOUT and lift drive.
+     - step bench at every corner; loop bench with the path in.
    * - S2
      - Releasing 10 mA at VIN 1.98 V drives VOUT toward VIN, and no row looks at it.
      - serious
-     - Project row release_peak (1.32 V) added. It is missed at 1.89 to 1.96 V.
-     - step bench, row release_peak at VIN 1.98 V; listed in signoff/pending.
+     - Project row release_peak (1.32 V). The transient path's pull-up cuts the second stage and
+       its clamps absorb the rest. The peak is 1.286 to 1.305 V.
+     - step bench, row release_peak at VIN 1.98 V, every corner.
    * - S3
      - A 1:1000 sense copy cannot keep the Cco loop stable at 10 mA.
      - serious
      - Confirmed by the gate probe of the first circuit (-55 to -69 deg at 10 mA). Fixed by the
-       1:200 sense with a 0.62 share, the low-impedance gate driver, a smaller pass device and
-       the resistor in series with C1, and later a 900 um pass device for PSRR.
+       1:200 sense with a 0.62 share and the low-impedance gate driver.
      - loop bench, both probes, 0, 0.1, 1 and 10 mA.
    * - S4
      - The ramp exceeds the loop's slew limit and no-load wake-up is untested.
      - moderate
      - Confirmed in the first wake run, where VOUT reached regulation 3 us after en. Fixed by the
-       bias-line boost during the ramp, a pair of W/L 8 and the kick at pass_en.
-     - wake bench with rows wake_time_no_load (1.38 us) and wake_overshoot_no_load (3.7 %).
+       bias-line boost during the ramp and the kick at pass_en.
+     - wake bench with rows wake_time_no_load (1.676 us) and wake_overshoot_no_load (0.08 %).
+
+2. Review of the first circuit
+==============================
+
+The first circuit was read and run on its schematic, and the change it led to was reviewed by
+reading. Findings L1 to L3 were measured, T1 to T5 found by reading the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - L1
+     - C1 held o1 back in a 0.1 to 10 mA step, so the undershoot was 663 to 1181 mV and a release
+       reached 1.96 V.
+     - serious
+     - C1 removed, a 25 uA tail at no load, the feed-forward capacitor, and the transient path.
+       Undershoot 113 to 148 mV, release peak 1.285 to 1.303 V.
+     - step bench at every corner, rows undershoot, release_peak and pg_load_step; loop bench at
+       0, 0.1, 1 and 10 mA with the path in.
+   * - L2
+     - VOUT held at 1.0 V when en rose: the enable kicked the pg tap, the one-sided deglitch
+       stretched a good pulse, and pg rose with VOUT at 0.94 to 0.96 V.
+     - serious
+     - The comparator's OTA runs from bias_en, so pg_en no longer switches its tail. The deglitch
+       delays both edges equally, and the sequencer raises pg only once good has been seen at five
+       successive edges (at least 200 ns).
+     - pg_enable bench (VOUT held at 0 to 1.2 V through 1 kohm), rows pg_enable_false and
+       pg_enable_fall; pgcomp bench, row pg_good_pulse; seq bench, rows seq_pg_hold and
+       seq_short_good.
+   * - L3
+     - The dc and loop benches reached their operating points only through ngspice's transient
+       fallback, which at slow_cold settled with every enable off.
+     - moderate
+     - The dc and step benches power up from 0 V in a transient. The loop and PSRR benches give
+       node sets for the enables, the soft-start node and the gate, and each of their runs prints
+       the shift of its operating point against a settled transient.
+     - rows loop_operating_point (0.014 mV at worst), psrr_operating_point (0.004 mV) and
+       dc_settled.
+   * - T1
+     - A coupled sensor sees the soft-start ramp as a release, and a falling en under load as a
+       droop.
+     - serious
+     - The droop side and the drive pull-up are held at rest until pass_en is high and ss has
+       passed about 1 V, well after the ramp has passed vref.
+     - wake rows at 10 mA and no load at every corner; off bench at 10 mA, row
+       power_down_under_load (11.3 ns at worst).
+   * - T2
+     - A voltage-coupled clamp grows its current by at most e per 28 to 43 mV.
+     - serious
+     - Current-mode sensing through cap_cmim into diodes, with the VOUT clamp a 25:1 copy of the
+       rise diode (N*C of 100 pF) and a second clamp and the drive pull-up fed from the excess.
+     - step bench, row release_peak at every corner; iq bench.
+   * - T3
+     - A standing injection into o1 is an offset, and Ccg draws charge back through o1.
+     - serious
+     - The droop side sinks from drive and is cut off at rest. The pull-up lifts drive and is cut
+       off at rest. No device of the path touches o1.
+     - VOUT rows with the mismatch run; step bench.
+   * - T4
+     - The feed-forward capacitor makes the pg tap lead VOUT on the ramp, so pg can rise near
+       1.06 V.
+     - moderate
+     - pg needs good at five successive edges.
+     - wake bench, row wake_pg_level (1.1915 V at worst).
+   * - T5
+     - The deglitch holds pg through a legal dip, and trim code 0 moves the trip.
+     - moderate
+     - The rule is on pg's rise against 92% of the trimmed target, and pg falls within 350 ns of
+       VOUT staying under it.
+     - pg_enable and brown_out benches, rows pg_enable_fall (238.6 ns) and brown_out_fall
+       (277 ns); pgcomp bench, row pg_deglitch. Trim codes other than mid are not run by any bench.

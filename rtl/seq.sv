@@ -99,22 +99,24 @@ module seq (
   // Power good
   // ---------------------------------------------------------------------------
 
-  // bad is not related to clk. Its rise clears the synchroniser through the
-  // reset pins, so pg falls with the clock stopped, and its fall reaches pg
-  // two clock edges later.
-  logic good_meta;
-  logic good_sync;
+  // bad is not related to clk. Its rise clears the whole chain through the
+  // reset pins, so pg falls with the clock stopped. After its fall, good must
+  // be found at five successive edges, two in the synchroniser and three more,
+  // so pg rises only once good has held for at least four periods (200 ns),
+  // and at most 250 ns after bad falls. A shorter good never reaches pg.
+  localparam int SYNC_EDGES = 2;
+  localparam int HOLD_EDGES = 3;
+  localparam int GOOD_EDGES = SYNC_EDGES + HOLD_EDGES;
+
+  logic [GOOD_EDGES-1:0] good_history;
 
   always_ff @(posedge clk or negedge good_clear_n) begin
-    if (!good_clear_n) begin
-      good_meta <= 1'b0;
-      good_sync <= 1'b0;
-    end else begin
-      good_meta <= 1'b1;
-      good_sync <= good_meta;
-    end
+    if (!good_clear_n)
+      good_history <= '0;
+    else
+      good_history <= {good_history[GOOD_EDGES-2:0], 1'b1};
   end
 
-  assign pg = good_sync & pass_en;
+  assign pg = good_history[GOOD_EDGES-1] & pass_en;
 
 endmodule

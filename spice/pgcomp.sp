@@ -14,6 +14,11 @@ xmn_enable_inv  pg_en_n      pg_en        vss      vss   sg13_hv_nmos  w=0.5u  l
 * ------------------------------------------------------------------------------
 * Five-transistor OTA
 * ------------------------------------------------------------------------------
+* The OTA runs whenever pbias does, from bias_en on, and pg_en acts only from
+* the gain stage on. An enable switch in the OTA's ground return let the tail
+* float to VIN while disabled, and closing it pulled the pg tap, and fb with
+* it, down by 0.16 V.
+
 * two pbias units, 2 uA
 xmp_tail        tail         pbias        vin      vin   sg13_hv_pmos  w=4u    l=4u     ng=1  as=1.20p  ad=1.20p  ps=8.6u   pd=8.6u
 
@@ -22,17 +27,10 @@ xmp_input_tap   ota_out      tap          tail     tail  sg13_hv_pmos  w=8u    l
 xmp_input_ref   mirror       vref         tail     tail  sg13_hv_pmos  w=8u    l=2u     ng=1  as=2.40p  ad=2.40p  ps=16.6u  pd=16.6u
 
 * long mirror for matching
-xmn_mirror      mirror       mirror       foot     vss   sg13_hv_nmos  w=2u    l=4u     ng=1  as=0.60p  ad=0.60p  ps=4.6u   pd=4.6u
+xmn_mirror      mirror       mirror       vss      vss   sg13_hv_nmos  w=2u    l=4u     ng=1  as=0.60p  ad=0.60p  ps=4.6u   pd=4.6u
 
 * 7.5% wider, so at balance it sinks most of the headroom current below
-xmn_mirror_out  ota_out      mirror       foot     vss   sg13_hv_nmos  w=2.15u l=4u     ng=1  as=0.645p ad=0.645p ps=4.9u   pd=4.9u
-
-* While pg_en is low, ota_out is held at VIN, the bad side, so that the
-* comparator starts from bad and no good pulse can pass when it is enabled.
-xmp_ota_preset  ota_out      pg_en        vin      vin   sg13_hv_pmos  w=0.5u  l=0.4u   ng=1  as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
-
-* pg_en low opens the only path of the OTA current
-xmn_enable      foot         pg_en        vss      vss   sg13_hv_nmos  w=2u    l=0.45u  ng=1  as=0.60p  ad=0.60p  ps=4.6u   pd=4.6u
+xmn_mirror_out  ota_out      mirror       vss      vss   sg13_hv_nmos  w=2.15u l=4u     ng=1  as=0.645p ad=0.645p ps=4.9u   pd=4.9u
 
 * ------------------------------------------------------------------------------
 * Headroom and hysteresis
@@ -63,22 +61,34 @@ xmn_force       good_raw     pg_en_n      vss      vss   sg13_hv_nmos  w=1u    l
 * ------------------------------------------------------------------------------
 * Deglitch
 * ------------------------------------------------------------------------------
-* Only the rise of bad_filtered goes through the resistor. About 360 kohm and
-* 1 pF hold bad back by 220 to 350 ns over the corners. A dip passes only if it
-* outlasts that delay less the 50 ns that the OTA takes to recover.
-xmp_charge      charge       good_raw     vin      vin   sg13_hv_pmos  w=1u    l=0.4u   ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
-xr_deglitch     charge       bad_filtered vss            rppd          w=0.5u  l=58u    b=11
-xc_deglitch     bad_filtered vss                         cap_cmim      w=26u   l=26u
+* Equal currents from the bias line charge and discharge one capacitor, and
+* the sharpening inverter trips near half of VIN, so that a move toward good is
+* delayed as long as a dip toward bad. A good pulse shorter than the delay
+* never reaches bad, and a longer one comes out no longer than it went in.
+* The delay is C * VIN / 2 / I. A high VIN comes with the bcs capacitor at
+* fast_hot and a low VIN with the wcs one at slow_cold, so VOUT's fall reaches
+* bad in 232 to 236 ns over the three corners, where an RC took 220 to 350 ns.
 
-* While pg_en is low, the filter node is held at VIN without the RC delay.
+* half a pbias unit into a diode, 0.5 uA, for the discharge mirror
+xmp_sink_bias   sink_bias    pbias        vin      vin   sg13_hv_pmos  w=1u    l=4u     ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
+xmn_sink_bias   sink_bias    sink_bias    vss      vss   sg13_hv_nmos  w=1u    l=4u     ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
+
+* one pbias unit charges and a 2:1 copy of the diode discharges, 1 uA each
+xmp_source      source       pbias        vin      vin   sg13_hv_pmos  w=2u    l=4u     ng=1  as=0.60p  ad=0.60p  ps=4.6u   pd=4.6u
+xmp_charge      bad_filtered good_raw     source   vin   sg13_hv_pmos  w=1u    l=0.4u   ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
+xmn_discharge   bad_filtered good_raw     sink     vss   sg13_hv_nmos  w=1u    l=0.45u  ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
+xmn_sink        sink         sink_bias    vss      vss   sg13_hv_nmos  w=2u    l=4u     ng=1  as=0.60p  ad=0.60p  ps=4.6u   pd=4.6u
+
+* 0.23 pF, 1 uA and 0.9 V give the 210 ns
+xc_deglitch     bad_filtered vss                         cap_cmim      w=12.4u l=12.4u
+
+* While pg_en is low, the filter node is held at VIN without the delay.
 * Otherwise it would start at 0, which means good, while VIN ramps up.
 xmp_force_bad   bad_filtered pg_en        vin      vin   sg13_hv_pmos  w=1u    l=0.4u   ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
 
-* direct discharge, so bad falls quickly
-xmn_discharge   bad_filtered good_raw     vss      vss   sg13_hv_nmos  w=1u    l=0.45u  ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
-
-* long devices limit the current through the slow edge
-xmp_sharpen     good         bad_filtered vin      vin   sg13_hv_pmos  w=0.5u  l=1u     ng=1  as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
+* Long devices limit the current through the slow edge. The pull-up is three
+* times wider, which puts the threshold near half of VIN.
+xmp_sharpen     good         bad_filtered vin      vin   sg13_hv_pmos  w=1.5u  l=1u     ng=1  as=0.45p  ad=0.45p  ps=3.6u   pd=3.6u
 xmn_sharpen     good         bad_filtered vss      vss   sg13_hv_nmos  w=0.5u  l=1u     ng=1  as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
 
 * ------------------------------------------------------------------------------

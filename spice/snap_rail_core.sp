@@ -23,7 +23,7 @@ xbias       vin vss ibias pbias bias_en_h                        bias
 xsoftstart  vin vss ss pbias pass_en_h                           softstart
 xea         vin vss vref ss fb gate drive vout ibias amp_en_h isense  ea
 xfastpath   vin vss vout drive pbias ibias pass_en_h ss         fastpath
-xpass       vin vss vout gate drive isense pass_en_h             pass
+xpass       vin vss vout gate drive isense pass_en_h ok          pass
 xdivider    vout vss fbtap pgtap trim1 trim0                     divider
 
 * ------------------------------------------------------------------------------

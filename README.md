@@ -10,65 +10,96 @@ split nodes.
     vref ───────────────┐
     softstart ramp ─────┤ lower input wins
                         ▼
-    ibias ─► bias ─► ea (split-length loads, Cco, Ccg, C1, adaptive bias) ─► gate ─► pass ─► vout
-                        ▲ fb                       ▲ diode 1:13.3                  │  sense 1:200
+    ibias ─► bias ─► ea (split-length loads, Cco, Ccg, adaptive bias) ─► gate ─► pass ─► vout
+                        ▲ fb                       ▲ diode 1:13.3 ▲ fastpath       │  sense 1:200
+                        │ ◄─ Cff                   (droop sink, drive pull-up) ◄───┤  (VOUT clamps)
                         └──── divider (rppd, bleed, trim[1:0]) ◄───────────────────┤
                                    │ pg tap                                         │
                                    ▼                                                │
-                              pgcomp ─► bad (vddl) ─► seq ─► pg                     │
+                              pgcomp ─► bad (vddl) ─► seq ─► pg (good held 4 clocks)│
     en, rst_n, clk ─► seq (sg13g2_stdcell) ─► lshift x4 ─► bias_en amp_en pass_en pg_en
-    vddlok (VIN) ─► holds every lshift off while vddl is absent
+    vddlok (VIN) ─► holds every lshift off and VOUT low while vddl is absent
 ```
 
 ## 1. Results
 
 The table gives the worst figure over the three corners (tt, slow_cold, fast_hot) and the limit of
-each row of the specification. Every figure comes from the schematic in ngspice, run by
-`signoff run signoff/snap_rail.toml`. None comes from a model or an extracted layout yet.
+each row. Every figure comes from `signoff run signoff/snap_rail.toml` in ngspice, with the error
+amplifier simulated as its extracted layout (capacitance only) and every other block as its schematic.
+Project rows are marked. No figure comes from a model yet.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| VOUT, 0 to 10 mA, VIN 1.62 and 1.98 V | 1.1956 to 1.2019 V | 1.164 to 1.236 V | met |
-| VOUT with mismatch, 10 samples at tt | 1.1885 to 1.2080 V | 1.164 to 1.236 V | met |
-| Phase margin, 0 and 10 mA, worse of two probes | 53.2 deg | 45 deg (stretch 60) | met, stretch missed |
-| Phase margin, 0.1 and 1 mA (project row) | 72.7 deg | 45 deg | met |
-| Undershoot, 0.1 to 10 mA in 100 ns | 1181 mV | 200 mV | missed |
-| Wake-up time at 10 mA | 1.58 us | 2 us | met |
-| Wake-up overshoot at 10 mA | 0.001 % | 5 % | met |
-| Wake-up time with no load (project row) | 1.38 us | 2 us | met |
-| Wake-up overshoot with no load (project row) | 3.7 % | 5 % | met |
-| PSRR at 100 kHz, 10 mA | 24.4 dB | 20 dB | met |
-| Quiescent current at tt | 53.0 uA | 120 uA | met |
-| Power-down current at fast_hot | 0.014 uA | 1 uA | met |
-| Whole circuit regulates after wake-up, tt | 1.1974 V | 1.164 to 1.236 V | met |
+| VOUT, 0 to 10 mA, VIN 1.62 and 1.98 V | 1.1955 to 1.2033 V | 1.164 to 1.236 V | met |
+| VOUT with mismatch, 10 samples at tt | 1.1905 to 1.2065 V | 1.164 to 1.236 V | met |
+| Phase margin, 0 and 10 mA, worse of two probes | 48.85 deg | 45 deg (stretch 60) | met, stretch missed |
+| Phase margin, 0.1 and 1 mA (project row) | 49.15 deg | 45 deg | met |
+| Undershoot, 0.1 to 10 mA in 100 ns | 147.5 mV | 200 mV (stretch 120) | met, stretch missed |
+| Release peak, 10 mA to 0 at VIN 1.98 V (project row) | 1.303 V | 1.32 V | met |
+| pg drops in the load step (project row) | 0 | 0 | met |
+| Wake-up time at 10 mA | 1.676 us | 2 us | met |
+| Wake-up overshoot at 10 mA | 0 % | 5 % | met |
+| Wake-up time with no load (project row) | 1.676 us | 2 us | met |
+| Wake-up overshoot with no load (project row) | 0.08 % | 5 % | met |
+| VOUT when pg first rises (project row) | 1.1915 V | 1.104 V or more | met |
+| PSRR at 100 kHz, 10 mA | 44.9 dB | 20 dB | met |
+| Quiescent current at tt | 84.1 uA | 120 uA | met |
+| Power-down current at fast_hot | 0.062 uA | 1 uA | met |
+| Whole circuit regulates after wake-up, tt | 1.1967 V | 1.164 to 1.236 V | met |
 | Whole circuit regulates after wake-up, all corners | 1.1955 V | 1.164 to 1.236 V | met |
-| pg high while VOUT is under 1.104 V, VIN absent then ramped (project row) | 0 | 0 | met |
-| Peak VOUT after a 10 to 0 mA release at VIN 1.98 V (project row) | 1.96 V | 1.32 V | missed |
+| pg high under 1.104 V, VIN absent then ramped (project row) | 0 | 0 | met |
+| pg high under 1.104 V, enabled with VOUT held at 0 to 1.2 V (project row) | 0 | 0 | met |
+| pg fall after VOUT is held under the trip (project row) | 238.6 ns | 350 ns | met |
+| VOUT peak, VIN ramped with vddl absent (project row) | 8.7 mV | 50 mV | met |
+| Brown-out, VIN to 0.6 V and back at 10 mA: pg fall, pg high under the trip, VOUT after (project rows) | 277 ns, 0, 1.1955 V | 350 ns, 0, 1.164 to 1.236 V | met |
+| Pass gate off after the enables fall at 10 mA (project row) | 11.3 ns | 50 ns | met |
+| Power-good trip, falling, mid code (project row) | 1.1055 to 1.1064 V | 1.104 to 1.115 V | met |
 
-The model, the sequencer's Icarus bench and reset test, the OpenROAD flow and the layout of the
-amplifier are not built yet. signoff/pending lists them and every missed row.
+The ground current at 10 mA, the VIN current less the load, is 1010 to 1065 uA over the corners
+(iq bench at 10 mA, `signoff sim signoff/snap_rail.toml iq --corner C --at iload=0.01`). In the
+0.1 to 10 mA step the VIN current reaches a tenth of its rise 13.8 to 14.2 ns after the load starts,
+and VOUT returns within 12 mV of its final level in 205 to 246 ns (step bench, all three corners).
+
+The error amplifier's own configuration, signoff/ea.toml, passes DRC and LVS on the drawn layout and
+holds its open-loop gain row at every corner. The model, the sequencer's Icarus bench and reset test
+and the OpenROAD flow are not built yet. signoff/pending lists them.
+
+![Load step at tt](doc/step_tt.png)
+
+The plot is generated by `make step-plot` from the step bench at tt, as a schematic run, which keeps
+the device names that the transient path's currents need.
 
 ![Wake-up at tt](doc/wake_tt.png)
 
-The plot is generated by `make wake` from the wake bench at tt (schematic, 10 mA load).
+The plot is generated by `make wake` from the wake bench at tt (10 mA load, extracted amplifier).
+
+![Error amplifier layout](doc/ea_layout.png)
+
+The layout is drawn by `make ea-layout` (tools/ea_layout.py) from spice/ea.sp.
 
 ## 2. Use
 
 The main run simulates the whole circuit waking up at the typical corner, with the sequencer as kit
-standard cells, and writes doc/wake_tt.png.
+standard cells, and writes doc/wake_tt.png. It installs the Python packages of requirements.txt and
+draws the amplifier's layout first.
 
     make wake
 
-The tests of the project's own measurement and table scripts run with:
+The tests of the project's own measurement and layout scripts run with:
 
     make test
+
+The whole-circuit runs at the process crossings (sf and fs at -40 and 85 C, VIN 1.98 V with vddl
+1.08 V and VIN 1.62 V with vddl 1.32 V) take about half an hour and stay out of CI. `make crossings`
+runs them through signoff/crossings/crossings.toml and copies the table to doc/crossings_table.md.
 
 ## 3. Sign-off
 
 The project needs the `signoff` command, which judges every bench against the specification's limits.
 Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every failing item is listed
-in signoff/pending. Continuous integration runs .ci/run, which builds the sequencer netlist and the
-gm/ID tables, runs the tests, prints signoff/pending and runs `signoff run` on each configuration.
+in signoff/pending. Continuous integration runs .ci/run, which builds the sequencer netlist, the
+gm/ID tables and the amplifier's layout, runs the two commands above, prints signoff/pending and runs
+`signoff run` on each configuration in signoff/.
 
 The blocks are hand-written SPICE under spice/, one subcircuit a file. Benches are plain ngspice decks
 under benches/. The sequencer is SystemVerilog in rtl/, synthesised by Yosys to sg13g2_stdcell.
