@@ -53,7 +53,7 @@ def main(source, target):
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="right", fontsize="small")
 
-    figure.suptitle("snap-rail wake-up, tt, 10 mA, schematic")
+    figure.suptitle("snap-rail wake-up, tt, 10 mA, extracted amplifier")
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

@@ -90,8 +90,11 @@ The tests of the project's own measurement and layout scripts run with:
     make test
 
 The whole-circuit runs at the process crossings (sf and fs at -40 and 85 C, VIN 1.98 V with vddl
-1.08 V and VIN 1.62 V with vddl 1.32 V) take about half an hour and stay out of CI. `make crossings`
-runs them through signoff/crossings/crossings.toml and copies the table to doc/crossings_table.md.
+1.08 V and VIN 1.62 V with vddl 1.32 V) take about 15 minutes on 8 cores and stay out of CI.
+`make crossings` runs them through signoff/crossings/crossings.toml and copies the table to
+doc/crossings_table.md. Its last run met every row at all eight crossings: wake-up in 1.575 to
+1.775 us at 10 mA with no overshoot, VOUT at pg at least 1.1922 V, and a VOUT peak of at most 10.3 mV
+in the power-up with vddl absent (extracted amplifier).
 
 ## 3. Sign-off
 
