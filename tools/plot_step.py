@@ -10,6 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from waves import read_columns
+
 
 COLUMNS = ["v(vout)", "v(gate)", "supply_ma", "sink_ma", "pull_ma", "clamp_ma"]
 
@@ -21,18 +23,7 @@ WINDOWS = [
 
 
 def main(source, target):
-    with open(source) as handle:
-        header = handle.readline().split()
-    data = np.loadtxt(source, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(header):
-        sys.exit(f"plot_step: {source} does not match its header")
-
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        sys.exit(f"plot_step: {source} lacks {', '.join(missing)}")
-
-    time = data[:, 0]
-    column = {name: data[:, header.index(name)] for name in COLUMNS}
+    time, column = read_columns(source, COLUMNS, "plot_step")
 
     figure, axes = plt.subplots(3, 2, sharex="col", figsize=(8, 6))
 

@@ -8,7 +8,8 @@ import sys
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
+
+from waves import read_columns
 
 
 SIGNALS = [
@@ -23,18 +24,8 @@ SIGNALS = [
 
 
 def main(source, target):
-    with open(source) as handle:
-        header = handle.readline().split()
-    data = np.loadtxt(source, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(header):
-        sys.exit(f"plot_wake: {source} does not match its header")
-
-    missing = [name for name, _ in SIGNALS if name not in header]
-    if missing:
-        sys.exit(f"plot_wake: {source} lacks {', '.join(missing)}")
-
-    time_us = data[:, 0] * 1e6
-    column = {name: data[:, header.index(name)] for name, _ in SIGNALS}
+    time, column = read_columns(source, [name for name, _ in SIGNALS], "plot_wake")
+    time_us = time * 1e6
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
 
