@@ -201,3 +201,31 @@ With vddl absent, a 1 us VIN ramp lifted VOUT to 53.5 mV at fast_hot and to 52.8
 hot crossings. The transient path's droop sense runs 2 pF from VOUT to a PMOS diode that follows VIN,
 and the 240 kohm bleed loads VOUT less than the old 40 kohm. An NMOS in the pass block now holds VOUT
 at vss while ok is low, and the peak is 8.7 mV at fast_hot.
+
+2. Stretch rows not met
+=======================
+
+Both stretch rows are printed by ``signoff run signoff/snap_rail.toml`` and gate nothing. Each
+attempt below was run on the step or loop bench at all three corners unless a corner is named.
+
+2.1 Undershoot of 120 mV
+------------------------
+
+1. C1 removed and a 1 pF feed-forward capacitor added: 207 mV at tt (schematic).
+2. A fixed 4 uA in the bias line (17 uA tail at no load) with the transient path, its droop sink
+   raised from 10 to 80 times its diode in trial runs: 133 to 153 mV, and the larger sinks gained
+   nothing (note 1.14).
+3. A fixed 6 uA in the bias line (25 uA tail), Cco at 4 pF and the redrawn amplifier: 113 mV at
+   slow_cold, 129 mV at tt and 148 mV at fast_hot (extracted amplifier), the best figure.
+
+A four times larger tail reached 119 mV at tt in a trial run, but it scales the adaptive share too,
+so the tail at 10 mA passes 500 uA and the quiescent current rises by 14 uA at no load alone. With
+the tail, o1 and the inner loop as they are, the row stays out of reach.
+
+2.2 Phase margin of 60 deg
+--------------------------
+
+The worst margin is 48.85 deg, on the gate probe at slow_cold and 10 mA (extracted amplifier). The
+gate probe's inner loop through Ccg crosses near 200 to 300 MHz at 10 mA, where the gate pole and the
+split-node poles lie. Smaller Ccg raised it at 10 mA but took the fb probe to 36 deg at 1 mA, larger
+loads brought a resonance near 40 MHz into the fb probe, and wider pair devices lowered both.
