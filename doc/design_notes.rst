@@ -228,4 +228,4 @@ the tail, o1 and the inner loop as they are, the row stays out of reach.
 The worst margin is 48.85 deg, on the gate probe at slow_cold and 10 mA (extracted amplifier). The
 gate probe's inner loop through Ccg crosses near 200 to 300 MHz at 10 mA, where the gate pole and the
 split-node poles lie. Smaller Ccg raised it at 10 mA but took the fb probe to 36 deg at 1 mA, larger
-loads brought a resonance near 40 MHz into the fb probe, and wider pair devices lowered both.
+loads brought a resonance near 40 MHz into the fb probe, and a pair of half the length lowered both.
