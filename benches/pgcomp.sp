@@ -19,13 +19,16 @@
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
-vvin    vin    0  {vdd}
-vvddl   vddl   0  {vddl}
+* The supplies ramp up from 0 V in 0.2 us, so the run starts from the trivial
+* all-zero solution, which the operating point search of the comparator's
+* latch-like stages otherwise reached only through the transient fallback.
+vvin    vin    0  pwl(0 0  0.2u {vdd})
+vvddl   vddl   0  pwl(0 0  0.2u {vddl})
 vvref   vref   0  0.6
 
 * The bias diode has its own VIN source, so i(vvin) is the comparator alone.
 * It is one unit of the bias block's PMOS diode, at 1 uA from 1 us.
-vvin_bias  vin_bias  0  {vdd}
+vvin_bias  vin_bias  0  pwl(0 0  0.2u {vdd})
 xmp_bias   pbias  pbias  vin_bias  vin_bias  sg13_hv_pmos  w=2u  l=4u  ng=1  as=0.60p  ad=0.60p  ps=4.6u  pd=4.6u
 ibias      pbias  0      pwl(0 0  1u 0  1.01u 1u)
 
