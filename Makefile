@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all deps wake step-plot test signoff clean
+.PHONY: all deps wake step-plot datasheet test signoff clean
 
 all: deps seq gmid ea-layout
 
@@ -13,6 +13,10 @@ include tools/seq.mk
 include tools/gmid.mk
 include tools/layout.mk
 include tools/crossings.mk
+include tools/logic.mk
+include tools/flow.mk
+include tools/model.mk
+include tools/curves.mk
 
 # ------------------------------------------------------------------------------
 # Python packages
@@ -51,6 +55,16 @@ STEP_DIR := build/signoff/snap_rail.sim.step/spec/step/tt_detail_1.0
 step-plot: deps seq
 	$(SIGNOFF) sim signoff/snap_rail.toml step --corner tt --schematic --at detail=1
 	$(PYTHON) tools/plot_step.py $(STEP_DIR)/step_waves.txt doc/step_tt.png
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+
+# The mismatch run empties the model bench's folder, so the sweeps follow it.
+datasheet: all
+	$(MAKE) wake step-plot curves
+	$(MAKE) model-mismatch
+	$(MAKE) model-sweeps
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

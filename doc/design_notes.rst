@@ -202,6 +202,37 @@ hot crossings. The transient path's droop sense runs 2 pF from VOUT to a PMOS di
 and the 240 kohm bleed loads VOUT less than the old 40 kohm. An NMOS in the pass block now holds VOUT
 at vss while ok is low, and the peak is 8.7 mV at fast_hot.
 
+1.24 Model's load regulation twice the circuit's
+------------------------------------------------
+
+The model's first run at tt gave 1.2080 V at no load against 1.2023 V from the whole core, and
+11.1 mV of load regulation against 5.6 mV. The pass and transient-path sweeps run the drive voltage
+downward, and the interpolation that read the sense current and the clamp current from them takes
+its points in rising order, so it returned an end of the sweep at every load. The sense current
+read 78 uA at no load, which raised the amplifier's tail and moved its balance. A reader that
+interpolates a sweep in either direction and fails outside it fixed it, and the agreement is now
+0.013 mV at worst (model bench at each corner).
+
+1.25 Model's wake-up 150 ns early
+---------------------------------
+
+The model's first wake-up took VOUT straight to the amplifier's balance over beta and gave 1.525 us
+from en to pg at every corner, against 1.675 us from the wake bench. The balance itself agreed with
+the wake bench's fb within 6 mV along the ramp, so three dynamic terms were missing. The soft-start
+block alone ramped at 0.98 V/us, against 0.87 V/us in the macro. The loop holds fb, not VOUT, and the
+2 pF feed-forward capacitor makes fb and the pg tap lead VOUT by up to 40 mV at VOUT. The comparator's
+delay was taken on a 1.3 V/us tap ramp, four times the tap's slope at the trip. The soft-start run now
+carries the amplifier's input as the ramp sees it (0.21 pF at tt, from an AC run at mid-ramp with fb
+following at its balance), VOUT and the tap follow the zero and pole fitted to the divider's AC run,
+and the comparator's delay is taken at 0.3 V/us. The model gives 1.675 us at tt (model bench).
+
+1.26 Model's sequencer run stopped on two mismatch samples
+----------------------------------------------------------
+
+The model bench on 10 mismatch samples at tt failed twice, with a time step too small at clk in its
+transistor run of the sequencer, 1.175 us into the run. A 1 ns maximum step in place of 2 ns runs
+both samples through.
+
 2. Stretch rows not met
 =======================
 

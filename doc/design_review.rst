@@ -74,7 +74,8 @@ schematics, unless another run is named.
      - About 20 mV of hysteresis, a current-mode deglitch that delays both edges by 232 to 236 ns,
        and an asynchronous clear of pg.
      - pgcomp bench, rows pg_dip, pg_good_pulse and pg_deglitch; seq bench, rows seq_pg_stopped
-       and seq_pg_hold; step bench, row pg_load_step.
+       and seq_pg_hold; step bench, row pg_load_step; logic bench in Icarus, row logic_bench
+       (good pulses of 10 to 199 ns, bad rising with the clock running and stopped).
    * - S1
      - The planned fast path couples VOUT into an NMOS pull-down, which has the wrong sign.
      - serious

@@ -1,8 +1,10 @@
 * ==============================================================================
 * softstart.sp : linear soft-start ramp from pass_en
 * ==============================================================================
-* 2 uA into 1.67 pF gives 1.2 V/us at the amplifier input, 2.4 V/us at VOUT.
-* The ramp runs on to vin, where the source saturates and stops drawing.
+* 2 uA into 1.67 pF gives 1.2 V/us. With the amplifier's soft-start input and
+* the transient path's inverter on ss it ramps at about 0.88 V/us at tt, 1.76
+* V/us at VOUT. The ramp runs on to vin, where the source saturates and stops
+* drawing.
 
 .subckt softstart vin vss ss pbias pass_en
 

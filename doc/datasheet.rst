@@ -1,0 +1,357 @@
+==================================================
+snap-rail 1.20 V capacitor-less LDO, IHP SG13G2
+==================================================
+
+1. Description
+==============
+
+snap-rail is a low-dropout regulator hard macro for IHP SG13G2. It takes VIN from 1.62 to 1.98 V and
+delivers 1.20 V at 0 to 10 mA into 50 pF of on-chip cap_cmim, with no external capacitor, between
+-40 and 85 C. A sequencer on the always-on 1.2 V logic supply vddl wakes it from power-down to
+power-good in 2 us or less.
+
+The error amplifier is a PMOS pair with split-length NMOS loads. Both compensation capacitors return
+into the split nodes, so the first-stage output carries no capacitor of its own and the loop is
+compensated indirectly. The second stage sinks the current of a PMOS diode that the pass device
+mirrors 13.3:1, and the amplifier's bias follows a 1:200 sense copy of the pass current. A class-AB
+transient path, cut off at rest, sinks from the pass gate on a droop and clamps VOUT on a release.
+A power-good comparator on a second divider tap trips at 92% of 1.20 V through a symmetric
+deglitch, and the sequencer raises pg only after good has held four clock periods.
+
+The block diagram shows the signal flow.
+
+::
+
+    vref ───────────────┐
+    softstart ramp ─────┤ lower input wins
+                        ▼
+    ibias ─► bias ─► ea (split-length loads, Cco, Ccg, adaptive bias) ─► gate ─► pass ─► vout
+                        ▲ fb                       ▲ diode 1:13.3 ▲ fastpath       │  sense 1:200
+                        │ ◄─ Cff                   (droop sink, drive pull-up) ◄───┤  (VOUT clamps)
+                        └──── divider (rppd, bleed, trim[1:0]) ◄───────────────────┤
+                                   │ pg tap                                         │
+                                   ▼                                                │
+                              pgcomp ─► bad (vddl) ─► seq ─► pg (good held 4 clocks)│
+    en, rst_n, clk ─► seq (sg13g2_stdcell) ─► lshift x4 ─► bias_en amp_en pass_en pg_en
+    vddlok (VIN) ─► holds every lshift off and VOUT low while vddl is absent
+
+2. Pins
+=======
+
+The macro's subcircuit is snap_rail in spice/snap_rail.sp. Its pins are listed below.
+
+=======  =========  ========  ===============================================================
+Pin      Direction  Domain    Function
+=======  =========  ========  ===============================================================
+vin      supply     VIN       input supply, 1.62 to 1.98 V
+vss      supply     ground    ground of both domains
+vout     output     VOUT      regulated 1.20 V, 0 to 10 mA, 50 pF of cap_cmim on chip
+vddl     supply     vddl      always-on logic supply, 1.08 to 1.32 V
+vref     input      VIN       0.6 V reference, drives two PMOS gates
+ibias    input      VIN       2 uA bias current sunk by the macro's input diode
+clk      input      vddl      20 MHz sequencer clock
+rst_n    input      vddl      asynchronous reset of the sequencer, active low
+en       input      vddl      enable, asynchronous to clk
+trim1    input      vddl      trim bit, high raises VOUT by about 2.2%
+trim0    input      vddl      trim bit, high raises VOUT by about 1.1%
+pg       output     vddl      power-good, high once VOUT has stood above 92% of 1.20 V
+=======  =========  ========  ===============================================================
+
+3. Operation
+============
+
+3.1 Wake-up
+-----------
+
+en is synchronised by two flops, and the sequencer then releases one block at a time on edges of
+the 20 MHz clock. The soft-start ramp starts with pass_en and enters the amplifier through a third
+input device beside the reference, so the lower of the two sets VOUT. The steps are listed below.
+
+=====  ========================  ======================  =======================================
+Step   Output                    Clock edges after en    Function
+=====  ========================  ======================  =======================================
+1      bias_en                   2                       bias lines, pg comparator's OTA
+2      amp_en, pg_en             6                       error amplifier, comparator's output stage
+3      pass_en                   10                      pass gate released, soft-start ramp
+4      pg                        five edges after bad    good held at least four periods
+=====  ========================  ======================  =======================================
+
+3.2 Power-good
+--------------
+
+bad rises when VOUT falls under 1.104 to 1.115 V and falls when VOUT rises above the trip plus
+about 20 mV. Both edges pass a deglitch of 232 to 236 ns, so a 150 ns dip never reaches bad. bad
+clears pg asynchronously, with the clock running or stopped. pg rises at the fifth clock edge after
+bad falls, 200 to 250 ns later, so a good shorter than four periods never reaches pg. With VIN
+absent every VIN-domain node reads 0, which the comparator's output reads as bad.
+
+3.3 Power-down
+--------------
+
+en low clears every flop of the sequencer asynchronously and all enables fall together. The pass
+gate is pulled to VIN within 11.3 ns at 10 mA, and the macro then draws at most 0.062 uA from VIN.
+
+3.4 Power-up sequencing
+-----------------------
+
+VIN and vddl may come up in either order. While vddl is absent, the vddl detector on VIN holds
+every level shifter off, the pass gate at VIN and VOUT at vss, and VOUT stays under 8.7 mV on a VIN
+ramp of 1 or 100 us (10.3 mV at the process crossings). After vddl returns the detector needs time
+before it accepts an enable, and en must not rise before then. The delay from the start of a 1 us
+vddl ramp to the detector's output is given below (vddl_detector bench of
+signoff/datasheet/datasheet.toml, schematic).
+
+==========  ===========  ===========
+Corner      Delay (us)   Trip (V)
+==========  ===========  ===========
+tt          2.59         0.863
+slow_cold   4.40         0.775
+fast_hot    2.04         0.941
+==========  ===========  ===========
+
+3.5 Trim
+--------
+
+trim1 and trim0 short units of the divider's bottom leg. Codes 0 to 3 (trim1 as the high bit) set
+fb ratios of 24/47, 23.5/46.5, 23/46 and 22.5/45.5, about 1.1% of VOUT a step. Only the mid code
+(trim1 high, trim0 low) is simulated by the sign-off.
+
+4. Electrical characteristics
+=============================
+
+The table gives each figure at tt (VIN 1.8 V, 27 C) and its least and greatest over the three
+corners tt, slow_cold (ss, VIN 1.62 V, vddl 1.08 V, -40 C) and fast_hot (ff, VIN 1.98 V, vddl
+1.32 V, 85 C), with 10 mismatch samples at tt where noted. Every transistor figure comes from
+``signoff run signoff/snap_rail.toml`` in ngspice with the error amplifier simulated as its extracted
+layout (capacitance only) and every other block as its schematic. Rows marked model come from the
+Python model of section 5, which takes its parameters from block runs of the same corner.
+
+==========================================  =====================  ========  ========  ========  ======  =====================
+Parameter                                   Conditions             Min       Typ       Max       Unit    Source
+==========================================  =====================  ========  ========  ========  ======  =====================
+VOUT, mid code                              0 to 10 mA, VIN 1.62   1.1955              1.2033    V       dc bench
+                                            and 1.98 V
+VOUT, mid code                              no load                1.2014    1.2023    1.2033    V       model bench, core
+VOUT, mid code                              10 mA                  1.1955    1.1967    1.1976    V       model bench, core
+VOUT with mismatch                          10 samples at tt       1.1905              1.2065    V       dc bench
+VOUT after wake-up                          10 mA                  1.1955    1.1967    1.1976    V       wake bench
+Load regulation                             0 to 10 mA, worst      5.85      6.65      7.43      mV      model
+                                            VIN of 1.62 to 1.98 V
+Line regulation                             VIN 1.62 to 1.98 V,    5.02      5.40      5.50      mV/V    model
+                                            worst load
+Phase margin, worse of gate and fb probes   0 and 10 mA            48.85     49.68     52.65     deg     loop bench
+Phase margin, worse of gate and fb probes   0.1 and 1 mA           49.15     52.76     56.94     deg     loop bench
+Undershoot                                  0.1 to 10 mA, 100 ns   113.0     128.9     147.5     mV      step bench
+Release peak                                10 to 0 mA, 100 ns,    1.2851    1.2934    1.3028    V       step bench
+                                            VIN 1.98 V
+PSRR                                        100 kHz, 10 mA         44.86     44.86     47.42     dB      psrr bench
+Quiescent current                           no load                          84.1                uA      iq bench
+Ground current                              10 mA                  1010      1044      1065      uA      iq bench
+Power-down current                          en low                                     0.062     uA      off bench (fast_hot)
+Output noise                                10 Hz to 1 MHz, 0 mA   66.4      76.1      83.6      uV rms  model
+Output noise                                10 Hz to 1 MHz, 10 mA  63.6      70.7      76.9      uV rms  model
+Output noise                                10 Hz to 1 MHz, 0 mA             72.3                uV rms  noise bench
+Output noise                                10 Hz to 1 MHz, 10 mA            67.7                uV rms  noise bench
+Output noise density                        10 kHz, 0 and 10 mA              118, 130            nV/rtHz noise bench
+Wake-up, en to pg                           10 mA, from 0 V                  1.675     1.676     us      wake bench
+Wake-up, en to pg                           no load, from 0 V      1.525     1.625     1.676     us      wake bench
+Wake-up overshoot                           0 and 10 mA            0         0         0.08      %       wake bench
+VOUT when pg first rises                    10 mA                  1.1915    1.1941    1.1963    V       wake bench
+pg trip, falling                            4 mV/us, mid code      1.1055    1.1055    1.1064    V       pgcomp bench
+pg deglitch                                 1.2 to 1.0 V step      232.0     232.1     236.4     ns      pgcomp bench
+pg fall after VOUT stays under the trip     VOUT held low          234.8     234.9     238.6     ns      pg_enable bench
+pg rise after bad falls                     clock running          234.9     234.9     235.1     ns      seq bench
+==========================================  =====================  ========  ========  ========  ======  =====================
+
+The two VOUT rows marked model bench, core are the whole core's settled transient inside the model
+bench at the corner's own VIN. The ground current at 10 mA is the iq bench at 10 mA less the load,
+at tt from the ground_current bench of make curves and at the other corners from ``signoff sim
+signoff/snap_rail.toml iq --corner C --at iload=0.01``. The model's regulation and noise rows come
+from make model-sweeps (doc/model_results.md). The noise bench runs the whole circuit's .noise at tt
+only (make curves).
+
+5. Model
+========
+
+5.1 DC output
+-------------
+
+The model (model/equations.py) solves the loop's balance from block transfer curves. The pass
+device's run gives the drive voltage at which it carries the load, the divider current and the
+transient path's standing clamp current. The amplifier's run gives the fb voltage at which it holds
+that drive with the sense copy's current in its bias line. VOUT is that fb voltage over the
+divider's ratio beta. The error against 1.20 V splits as
+
+    VOUT - 1.20 V = (0.6 V / beta - 1.20 V) + Vos / beta + (drive - drive0) / (A * beta)
+
+with Vos the amplifier's balance at no load and A its gain from fb to drive. The command bench
+``model`` (model/bench.py) runs every block at VIN 1.62, 1.71, 1.80, 1.89 and 1.98 V through the
+sign-off's header and netlist, so the amplifier enters as its extraction. It also runs the whole core
+to a settled transient at the corner's VIN and prints the difference. The terms and the agreement are
+given below (``signoff sim signoff/snap_rail.toml model`` at each corner).
+
+==========  ==========  =========  ==========  ==========  =============  ============
+Corner      Ratio term  Vos term   Load term   Gain A      Model, 0 and   Agreement
+                                   at 10 mA                10 mA
+==========  ==========  =========  ==========  ==========  =============  ============
+tt          -0.28 mV    2.61 mV    -5.63 mV    41.5 dB     1.2023,        0.007 mV
+                                                           1.1967 V
+slow_cold   -0.36 mV    1.73 mV    -5.85 mV    42.3 dB     1.2014,        0.010 mV
+                                                           1.1955 V
+fast_hot    -0.27 mV    3.54 mV    -5.67 mV    40.4 dB     1.2033,        0.013 mV
+                                                           1.1976 V
+==========  ==========  =========  ==========  ==========  =============  ============
+
+The gain is the smaller of the two load points. The limit of the agreement is 5 mV.
+
+``make model-mismatch`` runs the model bench on 10 mismatch samples at tt (doc/model_mismatch.md).
+At VIN 1.8 V the model's VOUT has a sigma of 4.0 mV at no load and 4.7 mV at 10 mA, in which the
+amplifier's offset term has 3.5 mV and the divider's ratio 1.15 mV. The whole core of the same runs
+has 2.7 and 3.1 mV. Each deck draws its own mismatch, so the model and the core of one sample are
+not the same draw. A sigma from ten samples is known only to within 0.69 to 1.83 times its value at
+95% confidence, which the ratio of the two spreads (1.5) does not exceed. The dc bench's 10 samples at tt give VOUT from 1.1905 to 1.2065 V.
+
+5.2 Regulation sweeps
+---------------------
+
+``make model-sweeps`` runs the model bench at the three corners and then solves VOUT on a grid of
+0 to 10 mA in 0.1 mA steps and VIN 1.62 to 1.98 V in 0.02 V steps. Between the five characterised
+supplies the solved points are interpolated. Its results are in doc/model_results.md, which the
+target generates, and in the curves of section 7.
+
+5.3 Output noise
+----------------
+
+The output noise density is the root sum of the squares of three .noise block runs, each over beta:
+the amplifier's input noise, the reference path (the 1 kohm source resistor of the benches) and the
+divider's own noise at fb, in which the rppd units show. The loop gain is taken as large across 10 Hz
+to 1 MHz. At tt the model gives 76.1 uV rms at 0 mA and 70.7 uV rms at 10 mA, and the whole-circuit
+noise bench 72.3 and 67.7 uV rms, so the model reads about 5% high, as the loop gain falls toward
+1 MHz. The densities at 10 kHz agree within 0.2 nV/rtHz. The terms at 0 mA are given below, the
+whole circuit's from the noise bench's per-device spectra.
+
+==============================  ==============  ================
+Term, 10 Hz to 1 MHz, 0 mA      Model (uV rms)  Circuit (uV rms)
+==============================  ==============  ================
+Amplifier                       61.6            58.9
+Divider (rppd units)            43.9            41.2
+Reference path (1 kohm)         8.1             7.6
+Total                           76.1            72.3
+==============================  ==============  ================
+
+5.4 Wake-up
+-----------
+
+The model's wake-up adds four terms. The first is the sequencer's step from en to pass_en, from a
+transistor run of the synthesised netlist with the wake bench's clock. The second is the time for the
+pg tap to reach the comparator's rising trip. The soft-start block runs with the amplifier's input as
+its load, the amplifier's balance maps each ss level to fb, VOUT follows fb through the divider's
+feed-forward zero and pole at most at the slew limit of the tail current over Cco (about 16 V/us),
+and the tap leads VOUT through its own zero and pole. The third is the comparator's delay on a
+0.3 V/us ramp of its tap. The last is the sequencer's hold of five clock edges after bad falls, on
+the wake bench's clock. The model's figures (make model-sweeps, doc/model_results.md) are given below
+against the wake bench at 10 mA. Both land on the same clock edge at every corner.
+
+==========  ===========  ==========  ===========  ==========
+Corner      en to        pass_en to  Comparator   Model,
+            pass_en      tap trip                 wake bench
+==========  ===========  ==========  ===========  ==========
+tt          475 ns       708 ns      289 ns       1.675 us,
+                                                 1.675 us
+slow_cold   475 ns       665 ns      301 ns       1.676 us,
+                                                 1.676 us
+fast_hot    475 ns       688 ns      283 ns       1.675 us,
+                                                 1.675 us
+==========  ===========  ==========  ===========  ==========
+
+6. Sequencer
+============
+
+The sequencer is rtl/seq.sv, synthesised by Yosys to sg13g2_stdcell for the whole-circuit benches
+(make seq). Its Icarus bench (benches/logic/seq_bench.sv) runs it against a behavioural model of
+VOUT and the comparator and checks the wake sequence and its step times, en dropped in each step and
+raised again, rst_n at six points between clock edges, 15 good pulses of 10 to 199 ns at three
+phases, bad rising while pg is high with the clock running and stopped, and VIN absent. The reset
+test (benches/logic/seq_reset.sv) checks every output for unknown values from reset to 44 periods
+after its release. Both run by ``make logic`` and print 0 failures and 0 unknown outputs.
+
+The kit's stock OpenROAD flow places and routes it by ``make flow`` (flow/seq/), with the slow and
+fast corners and a 5% derate. The flow's own Yosys reads rtl/seq.sv, and it times with the flow
+platform's Liberty files (revision 0.1.3), while the SPICE netlist of the whole-circuit benches is
+built from the same RTL on the kit's cells (revision 0.1.4). The figures are given below.
+
+==============================================  ===========
+Figure                                          Value
+==============================================  ===========
+Worst setup slack, slow corner                  4.14 ns
+Worst hold slack, fast corner                   0.134 ns
+Violations after detailed route and antennas    0
+Logic cells, before fill                        43
+Core                                            55.7 x 56.7 um
+==============================================  ===========
+
+7. Typical curves
+=================
+
+Each curve is made by ``make datasheet``, which runs the target named under it.
+
+.. figure:: model_vout_load.png
+
+   VOUT against load at three supplies and corners, model (make model-sweeps).
+
+.. figure:: model_vout_vin.png
+
+   VOUT against VIN at 0, 1 and 10 mA, model (make model-sweeps).
+
+.. figure:: loop_tt.png
+
+   Loop gain and phase at 0 and 10 mA, loop bench at tt, extracted amplifier (make curves).
+
+.. figure:: psrr_tt.png
+
+   PSRR against frequency at 0 and 10 mA, psrr_curve bench at tt, extracted amplifier (make curves).
+
+.. figure:: step_tt.png
+
+   Load step of 0.1 to 10 mA and its release, step bench at tt, schematic (make step-plot).
+
+.. figure:: wake_tt.png
+
+   Wake-up at 10 mA, wake bench at tt, extracted amplifier (make wake).
+
+.. figure:: noise_tt.png
+
+   Output noise density at 0 and 10 mA, noise bench at tt, extracted amplifier (make curves).
+
+.. figure:: model_noise_tt.png
+
+   Output noise density and its three terms, model at tt (make model-sweeps).
+
+.. figure:: ground_current_tt.png
+
+   Ground current against load, iq bench at tt, extracted amplifier (make curves).
+
+.. figure:: ea_layout.png
+
+   Error amplifier layout, 10,800 um2 (make ea-layout).
+
+8. Verification
+===============
+
+CI runs .ci/run on a clean clone. It builds the sequencer's netlist, the gm/ID tables and the
+amplifier's layout, makes the wake and step plots, runs the project's tests and runs ``signoff run``
+on signoff/snap_rail.toml and signoff/ea.toml. The planted faults below are each applied to a copy
+by the sign-off and must turn a passing row into a failing one.
+
+==========================================  =======================================  ================
+Fault                                       Slip                                     Caught by
+==========================================  =======================================  ================
+tests/faults/circuit_deglitch_discharge     deglitch discharge switch on vss         pg_good_pulse
+tests/faults/circuit_divider_tap            fb tap one divider unit too low          model_vout
+tests/faults/layout_dummy_gate              pair's end dummies gated by vref         lvs (ea.toml)
+tests/faults/logic_short_hold               pg's hold counts one edge too few        logic_bench
+==========================================  =======================================  ================
+
+The process crossings run by make crossings, outside CI (doc/crossings_table.md). The trim codes
+other than the mid code, the noise of the bias current and the reference's own source, and the
+mismatch on the model are not run.

@@ -26,7 +26,8 @@ split nodes.
 The table gives the worst figure over the three corners (tt, slow_cold, fast_hot) and the limit of
 each row. Every figure comes from `signoff run signoff/snap_rail.toml` in ngspice, with the error
 amplifier simulated as its extracted layout (capacitance only) and every other block as its schematic.
-Project rows are marked. No figure comes from a model yet.
+Project rows are marked. The model rows come from the Python model (model/), whose parameters are
+block runs at the same corner, and the logic rows from Icarus and OpenROAD runs of rtl/seq.sv.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
@@ -54,15 +55,23 @@ Project rows are marked. No figure comes from a model yet.
 | Brown-out, VIN to 0.6 V and back at 10 mA: pg fall, pg high under the trip, VOUT after (project rows) | 277 ns, 0, 1.1955 V | 350 ns, 0, 1.164 to 1.236 V | met |
 | Pass gate off after the enables fall at 10 mA (project row) | 11.3 ns | 50 ns | met |
 | Power-good trip, falling, mid code (project row) | 1.1055 to 1.1064 V | 1.104 to 1.115 V | met |
+| Model DC output against the whole core, 0 and 10 mA | 0.013 mV | 5 mV | met |
+| Model DC output, 0 and 10 mA, VIN 1.62 to 1.98 V (project row) | 1.1955 to 1.2033 V | 1.164 to 1.236 V | met |
+| Sequencer bench in Icarus, failed checks | 0 | 0 | met |
+| Sequencer outputs unknown after reset | 0 | 0 | met |
+| Setup slack, slow corner, 5% derate | 4.14 ns | 0 ns or more | met |
+| Hold slack, fast corner, 5% derate | 0.134 ns | 0 ns or more | met |
+| Violations after detailed route | 0 | 0 | met |
 
 The ground current at 10 mA, the VIN current less the load, is 1010 to 1065 uA over the corners
-(iq bench at 10 mA, `signoff sim signoff/snap_rail.toml iq --corner C --at iload=0.01`). In the
+(iq bench at 10 mA, `signoff sim signoff/snap_rail.toml iq --corner C --at iload=0.01`, which prints
+the figure and then exits 1, because the quiescent-current row holds its no-load limit at every load). In the
 0.1 to 10 mA step the VIN current reaches a tenth of its rise 13.8 to 14.2 ns after the load starts,
 and VOUT returns within 12 mV of its final level in 205 to 246 ns (step bench, all three corners).
 
 The error amplifier's own configuration, signoff/ea.toml, passes DRC and LVS on the drawn layout and
-holds its open-loop gain row at every corner. The model, the sequencer's Icarus bench and reset test
-and the OpenROAD flow are not built yet. signoff/pending lists them.
+holds its open-loop gain row at every corner. signoff/pending is empty. doc/datasheet.rst is the
+macro's datasheet, with the model's error budget, noise and wake-up and every curve.
 
 ![Load step at tt](doc/step_tt.png)
 
@@ -89,6 +98,17 @@ The tests of the project's own measurement and layout scripts run with:
 
     make test
 
+The sequencer's Icarus bench and reset test, and its OpenROAD flow with the slow and fast corners,
+each run alone (both are also benches of the sign-off):
+
+    make logic
+    make flow
+
+`make model-sweeps` runs the model bench at the three corners and then the model's load and line
+sweeps, its noise integration and its wake-up, and writes doc/model_results.md and the model's plots.
+`make model-mismatch` runs the model bench on 10 mismatch samples at tt and writes
+doc/model_mismatch.md. `make datasheet` remakes every plot of doc/datasheet.rst and both tables.
+
 The whole-circuit runs at the process crossings (sf and fs at -40 and 85 C, VIN 1.98 V with vddl
 1.08 V and VIN 1.62 V with vddl 1.32 V) take about 15 minutes on 8 cores and stay out of CI.
 `make crossings` runs them through signoff/crossings/crossings.toml and copies the table to
@@ -101,9 +121,12 @@ in the power-up with vddl absent (extracted amplifier).
 The project needs the `signoff` command, which judges every bench against the specification's limits.
 Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every failing item is listed
 in signoff/pending. Continuous integration runs .ci/run, which builds the sequencer netlist, the
-gm/ID tables and the amplifier's layout, runs the two commands above, prints signoff/pending and runs
-`signoff run` on each configuration in signoff/.
+gm/ID tables and the amplifier's layout, runs make wake, make step-plot and make test, prints
+signoff/pending and runs `signoff run` on each configuration in signoff/. The sign-off runs the model,
+logic and flow benches itself.
 
 The blocks are hand-written SPICE under spice/, one subcircuit a file. Benches are plain ngspice decks
-under benches/. The sequencer is SystemVerilog in rtl/, synthesised by Yosys to sg13g2_stdcell.
+under benches/, and the sequencer's Icarus benches are under benches/logic/. The sequencer is
+SystemVerilog in rtl/, synthesised by Yosys to sg13g2_stdcell, and its OpenROAD flow settings are in
+flow/seq/. The model is the Python package model/, with its block decks in model/decks/.
 doc/design_review.rst holds the review findings and doc/design_notes.rst the design failures met.
