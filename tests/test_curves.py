@@ -23,6 +23,7 @@ import plot_loop            # noqa: E402
 import plot_noise           # noqa: E402
 import plot_psrr            # noqa: E402
 from plot_psrr import CurveError  # noqa: E402
+from test_tian import loading, probe_of, two_crossing_loop  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 ROOM_K    = 300.15
@@ -51,17 +52,8 @@ def write_table(path, names, rows):
 # Loop gain
 # ------------------------------------------------------------------------------
 
-def probe_of(loop, ratio):
-    """Probe readings of a loop with gain loop and driver-to-load impedance ratio ratio."""
-    open_gain = loop * (1 + ratio)
-    gate      = 1 / (1 + open_gain + ratio)
-    current   = 1 / (1 + (1 + open_gain) / ratio)
-    return gate - 1, gate, current
-
-
 def write_probe(path, frequency, loop):
-    ratio = 0.5 * (1 + 1j * frequency / 4e6) / (1 + 1j * frequency / 16e6)
-    drive, gate, current = probe_of(loop, ratio)
+    drive, gate, current = probe_of(loop, loading(frequency))
     write_table(path, ["frequency", "vd1", "vd1", "vg1", "vg1", "ig2", "ig2"],
                 zip(frequency, drive.real, drive.imag, gate.real, gate.imag,
                     current.real, current.imag))
@@ -84,17 +76,6 @@ def two_pole_answer():
     margin    = 180 - math.degrees(math.atan(crossover / 1e3)) \
         - math.degrees(math.atan(crossover / 10e6))
     return crossover, margin
-
-
-def two_crossing_loop(first_margin, second_margin):
-    """|T| falls through unity at 100 kHz, rises at 3.16 MHz and falls at 31.6 MHz."""
-    frequency = np.logspace(3, 9, 500)
-    position  = np.log10(frequency)
-    level_db  = np.interp(position, [3, 6, 7, 9], [40, -20, 20, -60])
-    phase     = np.interp(position, [3, 4.5, 5.5, 7, 8, 9],
-                          [-90, first_margin - 180, first_margin - 180,
-                           second_margin - 180, second_margin - 180, -250])
-    return frequency, 10 ** (level_db / 20) * np.exp(1j * np.radians(phase))
 
 
 class LoopCurve(unittest.TestCase):

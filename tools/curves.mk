@@ -61,14 +61,15 @@ $(CURVES_NOISE_FILES) &: benches/noise.sp $(CURVES_INPUTS)
 # Plots
 # ------------------------------------------------------------------------------
 
-# plot_psrr.py holds the file reader that the other plot scripts import.
-CURVES_READER := tools/plot_psrr.py
+# waves.py holds the file reader that every plot script imports, and plot_noise.py
+# integrates with the model's own measurement code.
+CURVES_READER := tools/waves.py model/measure.py
 
 doc/loop_tt.png: $(CURVES_LOOP_FILES) tools/plot_loop.py tools/tian.py $(CURVES_READER)
 	$(PYTHON) tools/plot_loop.py $@ $(foreach load,$(CURVES_LOADS),\
 	  $(load)=$(CURVES_LOOP_DIR)/tt_iload_$(load)/tian_gate.txt$(CURVES_COMMA)$(CURVES_LOOP_DIR)/tt_iload_$(load)/tian_fb.txt)
 
-doc/psrr_tt.png: $(CURVES_PSRR_FILES) $(CURVES_READER)
+doc/psrr_tt.png: $(CURVES_PSRR_FILES) tools/plot_psrr.py $(CURVES_READER)
 	$(PYTHON) tools/plot_psrr.py $@ $(foreach load,$(CURVES_LOADS),\
 	  $(load)=$(CURVES_PSRR_DIR)/tt_iload_$(load)/psrr_curve.txt)
 

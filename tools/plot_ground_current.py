@@ -8,7 +8,7 @@ import math
 import re
 import sys
 
-from plot_psrr import CurveError, parse_pairs
+from waves import CurveError, parse_pairs
 
 FIGURE    = re.compile(r"^iq = (\S+)\s*$")
 MIN_LOADS = 2

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from plot_psrr import CurveError, parse_pairs
+from waves import CurveError, parse_pairs
 from tian import ProbeError, loop_gain, read_probe, worst_margin
 
 PROBES  = ("gate", "fb")

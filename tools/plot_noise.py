@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plot_psrr import CurveError, parse_pairs, read_wrdata
+from waves import CurveError, parse_pairs, read_wrdata
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import measure

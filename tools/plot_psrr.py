@@ -9,70 +9,11 @@ import sys
 
 import numpy as np
 
+from waves import CurveError, parse_pairs, read_wrdata
+
 HEADER  = ["frequency", "ripple", "ripple"]
 MARK_HZ = 100e3
 CAPTION = "psrr_curve bench, tt, extracted amplifier"
-
-
-class CurveError(Exception):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Reading
-# ------------------------------------------------------------------------------
-
-def read_wrdata(path, expected):
-    """Rows of an ngspice wrdata file whose header reads expected, as an array."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise CurveError(f"{path}: {error.strerror}")
-
-    if not lines:
-        raise CurveError(f"{path}: empty")
-
-    header = lines[0].split()
-    if header != expected:
-        raise CurveError(f"{path}: header {header} is not {expected}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(expected):
-            raise CurveError(f"{path}:{number}: {len(fields)} columns")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise CurveError(f"{path}:{number}: not a number")
-
-    if len(rows) < 2:
-        raise CurveError(f"{path}: fewer than two frequencies")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise CurveError(f"{path}: non-finite value")
-    if data[0, 0] <= 0 or np.any(np.diff(data[:, 0]) <= 0):
-        raise CurveError(f"{path}: frequencies not positive and increasing")
-    return data
-
-
-def parse_pairs(pairs):
-    """LOAD=VALUE arguments as (load in A, value), in order of load."""
-    found = {}
-    for pair in pairs:
-        load, separator, value = pair.partition("=")
-        try:
-            amps = float(load)
-        except ValueError:
-            raise CurveError(f"{pair}: expected LOAD=FILE with the load in A")
-        if not separator or not value or not math.isfinite(amps) or amps < 0:
-            raise CurveError(f"{pair}: expected LOAD=FILE with the load in A")
-        if amps in found:
-            raise CurveError(f"{pair}: load {load} given twice")
-        found[amps] = value
-    return sorted(found.items())
 
 
 # ------------------------------------------------------------------------------

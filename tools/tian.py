@@ -9,10 +9,15 @@ import sys
 
 import numpy as np
 
+from waves import read_wrdata
+
 
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
+
+PROBE_HEADER = ["frequency", "vd1", "vd1", "vg1", "vg1", "ig2", "ig2"]
+
 
 class ProbeError(Exception):
     pass
@@ -20,46 +25,11 @@ class ProbeError(Exception):
 
 def read_probe(path):
     """Read an ngspice wrdata file holding vd1, vg1 and ig2 as complex columns."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise ProbeError(f"{path}: {error.strerror}")
-
-    if not lines:
-        raise ProbeError(f"{path}: empty")
-
-    header = lines[0].split()
-    expected = ["frequency", "vd1", "vd1", "vg1", "vg1", "ig2", "ig2"]
-    names = [name.split(".")[-1] for name in header]
-    if names != expected:
-        raise ProbeError(f"{path}: header {header} is not {expected}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(expected):
-            raise ProbeError(f"{path}:{number}: {len(fields)} columns")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ProbeError(f"{path}:{number}: not a number")
-
-    if len(rows) < 2:
-        raise ProbeError(f"{path}: fewer than two frequencies")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ProbeError(f"{path}: non-finite value")
-
-    frequency = data[:, 0]
-    if np.any(np.diff(frequency) <= 0):
-        raise ProbeError(f"{path}: frequencies not increasing")
-
+    data = read_wrdata(path, PROBE_HEADER, error=ProbeError, plot_prefix=True)
     drive = data[:, 1] + 1j * data[:, 2]
     gate = data[:, 3] + 1j * data[:, 4]
     current = data[:, 5] + 1j * data[:, 6]
-    return frequency, drive, gate, current
+    return data[:, 0], drive, gate, current
 
 
 # ------------------------------------------------------------------------------
