@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model.measure import MeasureError, inverse, read_numbers, read_table
+from model import equations
+from model.measure import MeasureError, read_numbers, read_table
 
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -28,6 +29,11 @@ WAKE_LOAD       = 0.01
 
 # ss at which the soft-start input's load is taken, mid-way up the ramp
 RAMP_MIDPOINT   = 0.5
+
+# Outer sweeps of the amplifier's decks: the sense current of ea.sp and the ss
+# level of ea_wake.sp, as their dc lines step them
+EA_SENSE_STEPS = tuple(step * 5e-6 for step in range(17))
+WAKE_SS_STEPS  = tuple(round(0.2 + step * 0.02, 4) for step in range(41))
 
 
 class RunError(Exception):
@@ -90,11 +96,17 @@ class Simulator:
 # Characterisation
 # ------------------------------------------------------------------------------
 
-def sweep_grid(scale, column, inner_count):
-    """Reshape a nested DC sweep into rows of the outer sweep."""
-    if len(scale) % inner_count:
-        raise MeasureError(f"{len(scale)} points do not split into sweeps of {inner_count}")
-    return column.reshape(-1, inner_count)
+def sweep_grid(scale, column, outer_count):
+    """The inner sweep's scale and the column as rows of the outer sweep.
+
+    wrdata writes the inner scale again for each outer step, so a row ends
+    where the scale falls back.
+    """
+    restarts = np.flatnonzero(np.diff(scale) < 0)
+    inner_count = int(restarts[0]) + 1 if restarts.size else len(scale)
+    if len(scale) != inner_count * outer_count:
+        raise MeasureError(f"{len(scale)} points are not {outer_count} sweeps of {inner_count}")
+    return scale[:inner_count], column.reshape(outer_count, inner_count)
 
 
 def characterise(simulator, corner_vin):
@@ -119,16 +131,13 @@ def characterise(simulator, corner_vin):
         "pgtap_ac": {"real": ac["pgtap_real"].tolist(), "imag": ac["pgtap_imag"].tolist()},
     }
 
-    # soft-start
+    # soft-start's settled level; the wake's ramp is run later with its load
     settled_ss = {}
-    ramps = {}
     for vin in vin_levels:
         folder = simulator.run("softstart.sp", f"softstart_{vin:.2f}", vin_level=vin, ss_load=0.0)
-        time, columns = read_table(folder / "softstart_tran.txt", ["v(ss)", "v(pass_en)"])
+        _, columns = read_table(folder / "softstart_tran.txt", ["v(ss)"])
         settled_ss[vin] = float(columns["v(ss)"][-1])
-        ramps[vin] = {"time": time.tolist(), "ss": columns["v(ss)"].tolist(),
-                      "pass_en": columns["v(pass_en)"].tolist(), "vin": vin}
-    tables["softstart"] = {"settled": [settled_ss[vin] for vin in vin_levels], "ramp": ramps[round(corner_vin, 4)]}
+    tables["softstart"] = {"settled": [settled_ss[vin] for vin in vin_levels]}
 
     # pass device and transient path, per VIN
     tables["pass"] = []
@@ -154,16 +163,13 @@ def characterise(simulator, corner_vin):
 
     # amplifier DC transfer, per VIN
     tables["ea"] = []
-    for index, vin in enumerate(vin_levels):
+    for vin in vin_levels:
         folder = simulator.run("ea.sp", f"ea_{vin:.2f}", vin_level=vin, ss_level=settled_ss[vin], drive_current=0.0)
-        fb, columns = read_table(folder / "ea_dc.txt", ["v(drive)", "v(isense)"])
-        inner = int(round((0.63 - 0.57) / 0.2e-3)) + 1
-        tables["ea"].append({
-            "fb":     fb[:inner].tolist(),
-            "sense":  [step * 5e-6 for step in range(17)],
-            "drive":  sweep_grid(fb, columns["v(drive)"], inner).tolist(),
-            "isense": sweep_grid(fb, columns["v(isense)"], inner).tolist(),
-        })
+        scale, columns = read_table(folder / "ea_dc.txt", ["v(drive)", "v(isense)"])
+        fb, drive = sweep_grid(scale, columns["v(drive)"], len(EA_SENSE_STEPS))
+        _, isense = sweep_grid(scale, columns["v(isense)"], len(EA_SENSE_STEPS))
+        tables["ea"].append({"fb": fb.tolist(), "sense": list(EA_SENSE_STEPS),
+                             "drive": drive.tolist(), "isense": isense.tolist()})
 
     # amplifier current on the ramp
     folder = simulator.run("ea_tail.sp", "ea_tail", vin_level=corner_vin)
@@ -191,8 +197,6 @@ def characterise(simulator, corner_vin):
 
 def characterise_operating_points(simulator, model, corner_vin):
     """Noise and wake runs, which need the DC balance the model finds."""
-    from model import equations
-
     tables = model.tables
     tables["noise"] = {}
     for load in AGREEMENT_LOADS:
@@ -214,15 +218,10 @@ def characterise_operating_points(simulator, model, corner_vin):
     point = equations.operating_point(model, WAKE_LOAD, corner_vin)
     folder = simulator.run("ea_wake.sp", "ea_wake", vin_level=corner_vin, isense_current=point.sense,
                            drive_current=point.drive_current)
-    fb, columns = read_table(folder / "ea_wake_dc.txt", ["v(drive)"])
-    inner = int(round(0.66 / 2e-3)) + 1
-    grid = sweep_grid(fb, columns["v(drive)"], inner)
-    tables["ea_wake"] = {
-        "fb": fb[:inner].tolist(),
-        "ss": [0.2 + step * 0.02 for step in range(grid.shape[0])],
-        "drive": grid.tolist(),
-        "drive_needed": point.drive,
-    }
+    scale, columns = read_table(folder / "ea_wake_dc.txt", ["v(drive)"])
+    fb, drive = sweep_grid(scale, columns["v(drive)"], len(WAKE_SS_STEPS))
+    tables["ea_wake"] = {"fb": fb.tolist(), "ss": list(WAKE_SS_STEPS), "drive": drive.tolist(),
+                         "drive_needed": point.drive}
 
     # soft-start input as the ramp loads it, then the ramp again with that load
     ss_grid, fb_grid = equations.ramp_balances(model)
