@@ -30,11 +30,17 @@ Xsense_d  isense   isense   vss   vss  sg13_hv_nmos w=10u   l=1u    ng=1 as=3.00
 * 0.62 share, 31 uA at 10 mA
 Xsense_m  nsum     isense   vss   vss  sg13_hv_nmos w=6.2u  l=1u    ng=1 as=1.86p  ad=1.86p  ps=13.0u   pd=13.0u
 
-* Soft-start boost of 10 uA into the line while ss is below about 0.9 V. It
+* Soft-start boost of 10 uA into the line while ss is below about 0.85 V. It
 * settles the line within 200 ns of amp_en and raises the tail with it, so
-* that the first stage follows the ramp.
-Xss_inv_p ss_b     ss       vin   vin  sg13_hv_pmos w=1u    l=2u    ng=1 as=0.30p  ad=0.30p  ps=2.6u    pd=2.6u
-Xss_inv_n ss_b     ss       vss   vss  sg13_hv_nmos w=1u    l=2u    ng=1 as=0.30p  ad=0.30p  ps=2.6u    pd=2.6u
+* that the first stage follows the ramp. The threshold is an NMOS against a
+* 1:64 copy of pb, so it does not move with VIN as an inverter's would, and it
+* falls as the boost leaves the line, which makes the release snap.
+
+* boost on from amp_en
+Xss_hold  ss_b     amp_en   vin   vin  sg13_hv_pmos w=1u    l=0.40u ng=1 as=0.30p  ad=0.30p  ps=2.6u    pd=2.6u
+* threshold stage
+Xss_inv_p ss_b     pb       vin   vin  sg13_hv_pmos w=1u    l=4u    ng=1 as=0.30p  ad=0.30p  ps=2.6u    pd=2.6u
+Xss_inv_n ss_b     ss       vss   vss  sg13_hv_nmos w=1u    l=8u    ng=1 as=0.30p  ad=0.30p  ps=2.6u    pd=2.6u
 Xboost_sw nsum     ss_b     boost vss  sg13_hv_nmos w=4u    l=0.45u ng=1 as=1.20p  ad=1.20p  ps=8.6u    pd=8.6u
 * five times the 2 uA input diode
 Xboost    boost    ibias    vss   vss  sg13_hv_nmos w=20u   l=4u    ng=2 as=6.00p  ad=6.00p  ps=40.6u   pd=40.6u

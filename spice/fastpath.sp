@@ -7,12 +7,14 @@
 * ------------------------------------------------------------------------------
 * Hold at rest
 * ------------------------------------------------------------------------------
-* enable = pass_en and (ss above about 1 V). The soft-start ramp passes vref
+* enable = pass_en and (ss above about 0.9 V). The soft-start ramp passes vref
 * well before ss reaches that level, so the ramp never reads as a release, and
 * a falling pass_en stops both sides at once instead of reading as a droop.
 
-* weak pull-down puts the ss threshold near 1 V at VIN 1.8 V
-Xss_p     ss_n     ss       vin    vin  sg13_hv_pmos w=2u    l=0.4u  ng=1 as=0.60p  ad=0.60p  ps=4.6u   pd=4.6u
+* The ss threshold is an NMOS against half a pbias unit, so it sits at Vth
+* plus a fixed overdrive whatever VIN is. A ratioed inverter tripped near
+* VIN - |Vtp|, which at VIN 3.3 V came some 2 us after pass_en, after pg.
+Xss_p     ss_n     pbias    vin    vin  sg13_hv_pmos w=1u    l=4u    ng=1 as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
 Xss_n     ss_n     ss       vss    vss  sg13_hv_nmos w=1u    l=4u    ng=1 as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
 
 * pass_en inverter
