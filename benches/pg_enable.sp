@@ -24,7 +24,9 @@
 .param vddl  = 1.2
 .param level = 0
 
-.csparam half = {vddl / 2}
+.csparam half       = {vddl / 2}
+.csparam vddl_level = {vddl}
+.csparam hold_level = {level}
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and static controls
@@ -58,10 +60,12 @@ renable  en_in    en     1k
 xmacro  vin 0 vout vddl vref ibias clk rst_n en trim1 trim0 pg  snap_rail
 
 xload_cap  vout  0  cap_cmim  w=182.5u  l=182.5u
-xpg_load   pg  pg_load  vddl  0  sg13g2_inv_1
+* next stage of pg, a kit inverter (pins Y A VDD VSS)
+xpg_load   pg_load  pg  vddl  0  sg13g2_inv_1
 
 * The bench supply holds VOUT at the level through 1 kohm and stays connected
-* after the wake, where the pass device takes over.
+* after the wake, where the pass device takes over. Each level is a run of its
+* own, set by the rows' at list.
 vhold    hold     0  {level}
 rhold    hold     vout  1k
 
@@ -71,59 +75,55 @@ rhold    hold     vout  1k
 vpull_on pull_on  0  pwl(0 0  2.6u 0  2.7u 1)
 bpull    vout     0  i = v(pull_on) * max(v(vout) - 1.0, 0) / 0.1
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* reltol 1e-3 takes half the time of 1e-4 on the whole macro, with the
+* sequencer as transistors, and moved no figure by more than 0.2 mV.
+.option method=gear reltol=1e-3 rshunt=1e12
 
 .control
 set num_threads=1
 save vout pg
-let pg_false_worst = 0
-let t_fall_worst   = 0
-let pg_at_pull_0   = 0
+* A 2 ns maximum step stopped one run with a time step too small at a clock
+* edge of the standard-cell sequencer, and 1 ns went through.
+tran 0.5n 3.2u 0 1n
 
-foreach hold_level 0 0.6 0.9 1.0 1.05 1.1 1.2
-  alterparam level = $hold_level
-  reset
-  * A 2 ns maximum step stopped one run with a time step too small at a clock
-  * edge of the standard-cell sequencer, and 1 ns went through.
-  tran 0.5n 3.2u 0 1n
-
-  * pg is judged high above half of vddl, VOUT low under 92% of 1.20 V. Only
-  * the 350 ns after VOUT falls under the pull may hold pg high while VOUT is
-  * low, and a VOUT still under the trip at the pull is judged over the run.
-  meas tran pg_at_pull   find v(pg)   at=2.6u > /dev/null
-  meas tran vout_at_pull find v(vout) at=2.6u > /dev/null
-  let t_pull_cross = 2.25u
-  if vout_at_pull gt 1.104
-    meas tran t_pull_cross when v(vout) = 1.104 fall=last > /dev/null
-  end
-  let pg_while_low = (v(pg) gt $&half) * (v(vout) lt 1.104)
-  let before_pull  = time lt 2.6u
-  let after_fall   = time gt (t_pull_cross + 350n)
-  let pg_false     = vecmax(pg_while_low * (before_pull + after_fall))
-
-  * The fall is timed wherever pg was up before the pull. A level from which
-  * the loop takes over late leaves pg low, with no fall to time.
-  let pg_was_high = pg_at_pull gt $&half
-  let t_fall      = 0
-  if pg_was_high
-    meas tran t_fall trig v(vout) val=1.104 fall=last targ v(pg) val=$&half fall=last > /dev/null
-  end
-  echo "level $hold_level: pg_false $&pg_false, pg up before the pull $&pg_was_high, fall delay $&t_fall s"
-
-  set last = $curplot
-  setplot const
-  let pg_false_worst = (pg_false_worst gt {$last}.pg_false) * pg_false_worst + (pg_false_worst le {$last}.pg_false) * {$last}.pg_false
-  let t_fall_worst   = (t_fall_worst gt {$last}.t_fall) * t_fall_worst + (t_fall_worst le {$last}.t_fall) * {$last}.t_fall
-  if $hold_level eq 0
-    let pg_at_pull_0 = {$last}.pg_was_high
-  end
-  destroy $last
+* pg is judged high above half of vddl, VOUT low under 92% of 1.20 V. Only
+* the 350 ns after VOUT falls under the pull may hold pg high while VOUT is
+* low, and a VOUT still under the trip at the pull is judged over the run.
+meas tran pg_at_pull   find v(pg)   at=2.6u > /dev/null
+meas tran vout_at_pull find v(vout) at=2.6u > /dev/null
+let t_pull_cross = 2.25u
+if vout_at_pull gt 1.104
+  meas tran t_pull_cross when v(vout) = 1.104 fall=last > /dev/null
 end
+let pg_while_low = (v(pg) gt $&half) * (v(vout) lt 1.104)
+let before_pull  = time lt 2.6u
+let after_fall   = time gt (t_pull_cross + 350n)
+let pg_false     = vecmax(pg_while_low * (before_pull + after_fall))
 
-* A wake from 0 V that never raised pg leaves no fall to time, which fails.
-let pg_fall_ns = t_fall_worst * 1e9 + (1 - pg_at_pull_0) * 1e6
-echo "pg_false = $&pg_false_worst"
+* The fall is timed wherever pg was up before the pull. A level from which
+* the loop takes over late leaves pg low, with no fall to time, but a wake
+* from 0 V that never raised pg fails.
+let pg_was_high = pg_at_pull gt $&half
+let t_fall      = 0
+if pg_was_high
+  meas tran t_fall trig v(vout) val=1.104 fall=last targ v(pg) val=$&half fall=last > /dev/null
+end
+let from_zero  = $&hold_level eq 0
+let pg_fall_ns = t_fall * 1e9 + from_zero * (1 - pg_was_high) * 1e6
+echo "pg up before the pull: $&pg_was_high"
+echo "pg_false = $&pg_false"
 echo "pg_fall_ns = $&pg_fall_ns"
+
+* pg's levels against vddl, so that a fight on the pin shows as a figure. The
+* high level counts only where pg rose before the pull.
+meas tran pg_low  avg v(pg) from=50n to=100n   > /dev/null
+meas tran pg_high avg v(pg) from=2.5u to=2.6u  > /dev/null
+let pg_high_drop = abs($&vddl_level - pg_high) * pg_was_high
+let pg_low_rise  = abs(pg_low)
+let pg_drive_mv  = 1e3 * ((pg_high_drop gt pg_low_rise) * pg_high_drop + (pg_high_drop le pg_low_rise) * pg_low_rise)
+echo "pg_high_v = $&pg_high"
+echo "pg_low_v = $&pg_low"
+echo "pg_drive_mv = $&pg_drive_mv"
 .endc
 
 .end

@@ -51,7 +51,8 @@ renable  0        en     1k
 xmacro  vin 0 vout vddl vref ibias clk rst_n en trim1 trim0 pg  snap_rail
 
 xload_cap  vout  0  cap_cmim  w=182.5u  l=182.5u
-xpg_load   pg  pg_load  vddl  0  sg13g2_inv_1
+* next stage of pg, a kit inverter (pins Y A VDD VSS)
+xpg_load   pg_load  pg  vddl  0  sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
 * Latch seeds
@@ -71,7 +72,9 @@ rseed_pass_qn  xmacro.xcore.xshift_pass.q_n  0  {leak + (1 - latch_pass) * 1e12}
 rseed_pg_q     xmacro.xcore.xshift_pg.q      0  {leak + latch_pg * 1e12}
 rseed_pg_qn    xmacro.xcore.xshift_pg.q_n    0  {leak + (1 - latch_pg) * 1e12}
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* reltol 1e-3 takes half the time of 1e-4 on the whole macro, with the
+* sequencer as transistors, and moved no figure by more than 0.2 mV.
+.option method=gear reltol=1e-3 rshunt=1e12
 
 .control
 set num_threads=1

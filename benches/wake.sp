@@ -24,7 +24,8 @@
 .param vddl  = 1.2
 .param iload = 0.01
 
-.csparam half = {vddl / 2}
+.csparam half       = {vddl / 2}
+.csparam vddl_level = {vddl}
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and static controls
@@ -61,10 +62,12 @@ xmacro  vin 0 vout vddl vref ibias clk rst_n en trim1 trim0 pg  snap_rail
 xload_cap  vout  0  cap_cmim  w=182.5u  l=182.5u
 * current sink that fades below 20 mV, so that VOUT starts from 0 V
 bload      vout  0  i = {iload} * v(vout) / sqrt(v(vout) * v(vout) + 4e-4)
-* next stage of pg, a kit inverter
-xpg_load   pg  pg_load  vddl  0  sg13g2_inv_1
+* next stage of pg, a kit inverter (pins Y A VDD VSS)
+xpg_load   pg_load  pg  vddl  0  sg13g2_inv_1
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* reltol 1e-3 takes half the time of 1e-4 on the whole macro, with the
+* sequencer as transistors, and moved no figure by more than 0.2 mV.
+.option method=gear reltol=1e-3 rshunt=1e12
 
 .control
 set num_threads=1
@@ -85,6 +88,16 @@ echo "t_wake = $&t_wake"
 echo "overshoot = $&overshoot"
 echo "vout_end = $&vout_end"
 echo "vout_at_pg = $&vout_pg"
+
+* pg's levels against vddl, so that a fight on the pin shows as a figure
+meas tran pg_low  avg v(pg) from=50n to=100n   > /dev/null
+meas tran pg_high avg v(pg) from=3.4u to=3.6u  > /dev/null
+let pg_high_drop = abs($&vddl_level - pg_high)
+let pg_low_rise  = abs(pg_low)
+let pg_drive_mv  = 1e3 * ((pg_high_drop gt pg_low_rise) * pg_high_drop + (pg_high_drop le pg_low_rise) * pg_low_rise)
+echo "pg_high_v = $&pg_high"
+echo "pg_low_v = $&pg_low"
+echo "pg_drive_mv = $&pg_drive_mv"
 
 set wr_singlescale
 set wr_vecnames
