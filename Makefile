@@ -13,6 +13,7 @@ include tools/seq.mk
 include tools/gmid.mk
 include tools/layout.mk
 include tools/crossings.mk
+include tools/midrange.mk
 include tools/logic.mk
 include tools/flow.mk
 include tools/model.mk
