@@ -58,6 +58,12 @@ class CostTable(unittest.TestCase):
             self.assertEqual(lines[3], f"| {second} | 1 | 1.0 | 1.0 |")
             self.assertEqual(lines[4], "| all | 2 | 11.0 | 10.0 |")
 
+    def test_planted_fault_runs_apart(self):
+        make_run(self.out, "pgcomp", "tt", 60)
+        make_run(self.out / "faults" / "circuit_deglitch_discharge", "pgcomp", "tt", 30)
+        benches = sorted(bench for bench, _ in bench_cost.run_folders(self.out))
+        self.assertEqual(benches, ["pgcomp", "pgcomp (planted faults)"])
+
     def test_log_missing(self):
         make_run(self.out, "wake", "tt", 0, log=False)
         with self.assertRaisesRegex(bench_cost.CostError, "no log"):

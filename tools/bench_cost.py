@@ -33,7 +33,10 @@ def run_folders(out):
         parts = command.parent.relative_to(out).parts
         if len(parts) < 2:
             raise CostError(f"{command.parent} is not a bench's run folder")
-        runs.append((parts[-2] if parts[0] == "spec" else "/".join(parts[:-1]), seconds))
+        bench = parts[-2]
+        if any("fault" in part for part in parts[:-2]):
+            bench = f"{bench} (planted faults)"
+        runs.append((bench, seconds))
     if not runs:
         raise CostError(f"{out} holds no run")
     return runs
