@@ -233,6 +233,40 @@ The model bench on 10 mismatch samples at tt failed twice, with a time step too 
 transistor run of the sequencer, 1.175 us into the run. A 1 ns maximum step in place of 2 ns runs
 both samples through.
 
+1.27 pg's next stage fought the pin
+-----------------------------------
+
+In the wake bench's waveforms at tt, pg's high level was 1.028 V with vddl at 1.2 V and its low
+level 0.041 V. The benches placed pg's next stage as ``xpg_load pg pg_load vddl 0 sg13g2_inv_1``,
+but the kit cell's pins are Y A VDD VSS, so the inverter's output sat on pg with its input floating,
+in the wake, pg_enable, brown_out, power_up and vin_absent benches. The load now has its input on pg,
+and each bench that judges pg prints pg's settled high level under vddl and low level over vss
+(rows pg_drive_wake, pg_drive_enable, pg_drive_brown_out, pg_drive_vin_absent and pg_drive_short). The wake bench at slow_cold now gives pg at 1.0800 V with vddl at 1.08 V.
+
+1.28 Transient path and boost released after pg at VIN 3.3 V
+-------------------------------------------------------------
+
+The transient path's enable and the amplifier's soft-start boost each came from an inverter on ss,
+with trips that scale with VIN (about VIN - abs(Vtp) for the path). At VIN 3.3 V ss reaches the
+path's trip some 2 us after pass_en, after pg, so a load step just after pg met the loop alone. Both
+thresholds are now an NMOS on ss against a bias current (half a pbias unit in the path, a 1:64 copy
+of pb in the amplifier), near 0.9 V at any VIN. A 0.1 to 10 mA step started at pg's rise undershoots
+118.8 mV at tt and VIN 1.8 V and 112.0 mV at VIN 3.3 V (step_pg bench, the vddl detector's output
+tied to VIN for the 3.3 V run). The thresholds add 0.6 uA to the quiescent current (84.7 uA at tt).
+
+1.29 CI over its core-time budget
+---------------------------------
+
+CI took 115 core-minutes and 25 minutes of wall time on 8 cores, and one run (pg_enable at one
+corner, seven hold levels in one transient, 786 s) set the wall time. A second input range of the
+same cost would not finish on a 2-core machine in 120 minutes. Each pg_enable level is now a run of
+its own, and the whole-macro benches run at a relative tolerance of 1e-3 in place of 1e-4. On the
+wake bench at slow_cold and 10 mA that took 92 s in place of 172 s, with t_wake 1.6755 us in both and
+VOUT at pg 0.2 mV apart. A 2 ns maximum step on top of it took 72 s, but a 2 ns step had stopped a
+run before (note 1.26), so the benches keep 1 ns. The dc bench gained nothing from the tolerance (39
+against 40 s), since its 2 ns step sets its cost, and keeps 1e-4. .ci/run prints its user and system
+time and each bench's core-minutes.
+
 2. Stretch rows not met
 =======================
 
