@@ -67,7 +67,7 @@ xload_absent  bad_absent_n  bad_absent  vddl  0  sg13g2_inv_1
 
 .control
 set num_threads=1
-save vout tap pg_en bad bad_absent xdut.good_raw i(vvin)
+save vout tap pg_en bad bad_absent xdut.good_raw i(vvin) i(vvddl)
 tran 2n 120u 0 20n
 
 * unbiased, disabled, enabled and bad-state current
@@ -75,6 +75,8 @@ meas tran iin_off       avg i(vvin) from=0.5u to=1u
 meas tran iin_disabled  avg i(vvin) from=2u to=3u
 meas tran iin_good      avg i(vvin) from=8u to=10u
 meas tran iin_bad       avg i(vvin) from=16.5u to=18u
+meas tran iddl_good     avg i(vvddl) from=8u to=10u
+meas tran iddl_bad      avg i(vvddl) from=16.5u to=18u
 meas tran bad_disabled  find v(bad) at=2.9u
 meas tran bad_enabled   find v(bad) at=9.9u
 
@@ -99,6 +101,8 @@ let idd_ua             = -iin_good*1e6
 let idd_bad_ua         = -iin_bad*1e6
 let idd_off_ua         = -iin_off*1e6
 let idd_disabled_ua    = -iin_disabled*1e6
+let iddl_ua            = -iddl_good*1e6
+let iddl_bad_ua        = -iddl_bad*1e6
 let hysteresis_mv      = (trip_rise_v - trip_fall_v)*1e3
 let t_deglitch_ns      = t_bad_rise*1e9
 let t_recover_ns       = t_bad_fall*1e9
@@ -115,6 +119,8 @@ echo "idd_ua = $&idd_ua"
 echo "idd_bad_ua = $&idd_bad_ua"
 echo "idd_off_ua = $&idd_off_ua"
 echo "idd_disabled_ua = $&idd_disabled_ua"
+echo "iddl_ua = $&iddl_ua"
+echo "iddl_bad_ua = $&iddl_bad_ua"
 echo "bad_enabled_v = $&bad_enabled"
 echo "bad_disabled_v = $&bad_disabled"
 echo "bad_vin_absent = $&bad_vin_absent"

@@ -61,45 +61,67 @@ xmn_force       good_raw     pg_en_n      vss      vss   sg13_hv_nmos  w=1u    l
 * ------------------------------------------------------------------------------
 * Deglitch
 * ------------------------------------------------------------------------------
-* Equal currents from the bias line charge and discharge one capacitor, and
-* the sharpening inverter trips near half of VIN, so that a move toward good is
+* Equal currents charge and discharge one capacitor between vss and vddl, and
+* an inverter on vddl reads it near half of vddl, so a move toward good is
 * delayed as long as a dip toward bad. A good pulse shorter than the delay
 * never reaches bad, and a longer one comes out no longer than it went in.
-* The delay is C * VIN / 2 / I. A high VIN comes with the bcs capacitor at
-* fast_hot and a low VIN with the wcs one at slow_cold, so VOUT's fall reaches
-* bad in 232 to 236 ns over the three corners, where an RC took 220 to 350 ns.
+* The swing and the threshold follow vddl, not VIN, so the delay is
+* C * vddl / 2 / I over the whole input range. The charging mirror draws
+* about 0.27 uA from vddl while the bias runs.
 
-* half a pbias unit into a diode, 0.5 uA, for the discharge mirror
+* half a pbias unit, 0.5 uA, for every mirror below
 xmp_sink_bias   sink_bias    pbias        vin      vin   sg13_hv_pmos  w=1u    l=4u     ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
-xmn_sink_bias   sink_bias    sink_bias    vss      vss   sg13_hv_nmos  w=1u    l=4u     ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
 
-* one pbias unit charges and a 2:1 copy of the diode discharges, 1 uA each
-xmp_source      source       pbias        vin      vin   sg13_hv_pmos  w=2u    l=4u     ng=1  as=0.60p  ad=0.60p  ps=4.6u   pd=4.6u
-xmp_charge      bad_filtered good_raw     source   vin   sg13_hv_pmos  w=1u    l=0.4u   ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
+* Split-length NMOS mirrors, each lower half in triode near 70 mV. The 1:2
+* copy still comes out 2 to 7% strong, with its drain near 0.33 V, so the
+* node rises 1 to 6% faster than it falls. The threshold below is skewed to
+* match.
+xmn_diode_hi    sink_bias    sink_bias    bias_mid vss   sg13_hv_nmos  w=2u    l=2u     ng=1  as=0.60p  ad=0.60p  ps=4.6u   pd=4.6u
+xmn_diode_lo    bias_mid     sink_bias    vss      vss   sg13_hv_nmos  w=2u    l=4u     ng=1  as=0.60p  ad=0.60p  ps=4.6u   pd=4.6u
+
+* a 2:1 copy discharges, 1 uA
 xmn_discharge   bad_filtered good_raw     sink     vss   sg13_hv_nmos  w=1u    l=0.45u  ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
-xmn_sink        sink         sink_bias    vss      vss   sg13_hv_nmos  w=2u    l=4u     ng=1  as=0.60p  ad=0.60p  ps=4.6u   pd=4.6u
+xmn_sink_hi     sink         sink_bias    sink_mid vss   sg13_hv_nmos  w=4u    l=2u     ng=1  as=1.20p  ad=1.20p  ps=8.6u   pd=8.6u
+xmn_sink_lo     sink_mid     sink_bias    vss      vss   sg13_hv_nmos  w=4u    l=4u     ng=1  as=1.20p  ad=1.20p  ps=8.6u   pd=8.6u
 
-* 0.23 pF, 1 uA and 0.9 V give the 210 ns
-xc_deglitch     bad_filtered vss                         cap_cmim      w=12.4u l=12.4u
+* a 1:2 copy, 0.25 uA, biases the charging mirror on vddl
+xmn_copy_hi     source_bias  sink_bias    copy_mid vss   sg13_hv_nmos  w=1u    l=2u     ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
+xmn_copy_lo     copy_mid     sink_bias    vss      vss   sg13_hv_nmos  w=1u    l=4u     ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
 
-* While pg_en is low, the filter node is held at VIN without the delay.
+* The charging switch needs about |Vtp| on its source, which leaves the
+* source device 0.19 V at slow_cold. Its reference drains through a replica
+* of the switch at the same current density, so the 4:1 holds within 0.6%.
+* W/L 8 keeps the reference in weak inversion, so its gate, and the copy's
+* drain, stay 0.33 V above vss at slow_cold.
+xmp_source_bias replica      source_bias  vddl     vddl  sg13_hv_pmos  w=8u    l=1u     ng=1  as=2.40p  ad=2.40p  ps=16.6u  pd=16.6u
+xmp_replica     source_bias  vss          replica  vddl  sg13_hv_pmos  w=0.5u  l=0.4u   ng=1  as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
+
+* 4:1 from vddl charges, 1 uA, and stops at vddl without a clamp current
+xmp_source      source       source_bias  vddl     vddl  sg13_hv_pmos  w=32u   l=1u     ng=4  as=4.80p  ad=4.80p  ps=35.2u  pd=35.2u
+xmp_charge      bad_filtered good_raw     source   vddl  sg13_hv_pmos  w=2u    l=0.4u   ng=1  as=0.60p  ad=0.60p  ps=4.6u   pd=4.6u
+
+* 0.40 pF, 1 uA and half of vddl give 240 ns
+xc_deglitch     bad_filtered vss                         cap_cmim      w=16.4u l=16.4u
+
+* While pg_en is low, the filter node is held at vddl without the delay.
 * Otherwise it would start at 0, which means good, while VIN ramps up.
-xmp_force_bad   bad_filtered pg_en        vin      vin   sg13_hv_pmos  w=1u    l=0.4u   ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
+xmp_force_bad   bad_filtered pg_en        vddl     vddl  sg13_hv_pmos  w=1u    l=0.4u   ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
 
-* Long devices limit the current through the slow edge. The pull-up is three
-* times wider, which puts the threshold near half of VIN.
-xmp_sharpen     good         bad_filtered vin      vin   sg13_hv_pmos  w=1.5u  l=1u     ng=1  as=0.45p  ad=0.45p  ps=3.6u   pd=3.6u
-xmn_sharpen     good         bad_filtered vss      vss   sg13_hv_nmos  w=0.5u  l=1u     ng=1  as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
+* Low-voltage devices, since the filter node stays within vddl. At half of
+* 1.08 V and -40 C both hv devices would sit below threshold. The 1.3:0.2
+* ratio puts the threshold at 0.50 to 0.52 of vddl, for the faster rise.
+xmp_threshold   good         bad_filtered vddl     vddl  sg13_lv_pmos  w=1.3u  l=0.4u   ng=1  as=0.39p  ad=0.39p  ps=3.2u   pd=3.2u
+xmn_threshold   good         bad_filtered vss      vss   sg13_lv_nmos  w=0.2u  l=0.4u   ng=1  as=0.06p  ad=0.06p  ps=1.0u   pd=1.0u
 
 * ------------------------------------------------------------------------------
-* Down-shift to vddl
+* Output on vddl
 * ------------------------------------------------------------------------------
-* Strong pull-up and long pull-down put the threshold near 0.7 V at vddl 1.2 V,
-* so good reads as bad with VIN absent or far down. pg_en gates the inverter
-* as a NAND, so that bad holds while VIN ramps and the enables are still off.
+* pg_en gates the output as a NAND, so that bad holds while VIN ramps and the
+* enables are still off. Its gates take pg_en at the VIN level. good swings
+* the full vddl, so minimum pull-downs under 2 um pull-ups are enough.
 xmp_level       bad          good         vddl     vddl  sg13_hv_pmos  w=2u    l=0.4u   ng=1  as=0.60p  ad=0.60p  ps=4.6u   pd=4.6u
 xmp_level_en    bad          pg_en        vddl     vddl  sg13_hv_pmos  w=2u    l=0.4u   ng=1  as=0.60p  ad=0.60p  ps=4.6u   pd=4.6u
-xmn_level       bad          good         level_n  vss   sg13_hv_nmos  w=0.5u  l=4u     ng=1  as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
+xmn_level       bad          good         level_n  vss   sg13_hv_nmos  w=1u    l=0.45u  ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
 xmn_level_en    level_n      pg_en        vss      vss   sg13_hv_nmos  w=1u    l=0.45u  ng=1  as=0.30p  ad=0.30p  ps=2.6u   pd=2.6u
 
 .ends pgcomp
