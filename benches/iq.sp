@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../spice/bias.sp

@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../spice/bias.sp
@@ -23,22 +24,26 @@
 * ------------------------------------------------------------------------------
 * Supplies, reference and static controls
 * ------------------------------------------------------------------------------
-* Each source has its DC value for the operating point and the AC run, and a
-* power-up ramp from 0 V for the transient that checks that point.
-vsupply  vin      0  dc {vdd} ac 1 pwl(0 0  1u {vdd})
-vlogic   vddl     0  dc {vddl} pwl(0 0  1u {vddl})
-vrefsrc  vref_in  0  dc 0.6 pwl(0 0  1u 0.6)
+* Each source is DC alone for the operating point and the AC run. Above VIN
+* 1.8 V Newton's search, gmin and source stepping fail on the loop through the
+* vddl detector and the shifters' latches, and ngspice's transient fallback
+* starts each source at its transient value at 0 s. Without a ramp that value is
+* the DC level, so the fallback powers the circuit up at its own supplies. The
+* check at the end gives each source its ramp from 0 V.
+vsupply  vin      0  dc {vdd} ac 1
+vlogic   vddl     0  dc {vddl}
+vrefsrc  vref_in  0  dc 0.6
 rref     vref_in  vref  1k
 ibiassrc vin      ibias  2u
 
-vhigh    high     0  dc {vddl} pwl(0 0  1u {vddl})
+vhigh    high     0  dc {vddl}
 rtrim1   high     trim1    1k
 rtrim0   0        trim0    1k
 
 * enables in the sequencer's order, 200 ns apart
-vbias_source  bias_source  0  dc {vddl} pwl(0 0  2u 0  2.001u {vddl})
-vamp_source   amp_source   0  dc {vddl} pwl(0 0  2.2u 0  2.201u {vddl})
-vpass_source  pass_source  0  dc {vddl} pwl(0 0  2.4u 0  2.401u {vddl})
+vbias_source  bias_source  0  dc {vddl}
+vamp_source   amp_source   0  dc {vddl}
+vpass_source  pass_source  0  dc {vddl}
 rbias    bias_source  bias_en  1k
 ramp     amp_source   amp_en   1k
 rpg      amp_source   pg_en    1k
@@ -62,14 +67,19 @@ cbad       bad   0  5f
 * slow_cold fell back to a transient that settled with every enable off. The
 * gate guess is the 10 mA point, which the search at slow_cold needed too.
 .nodeset v(vout)=1.2 v(fb)=0.6 v(gate)=0.5
-.nodeset v(xcore.ok)=1.6 v(xcore.bias_en_h)=1.6 v(xcore.amp_en_h)=1.6
-.nodeset v(xcore.pass_en_h)=1.6 v(xcore.pg_en_h)=1.6 v(xcore.ss)=1.6
+.nodeset v(xcore.ok)={vdd - 0.2} v(xcore.bias_en_h)={vdd - 0.2} v(xcore.amp_en_h)={vdd - 0.2}
+.nodeset v(xcore.pass_en_h)={vdd - 0.2} v(xcore.pg_en_h)={vdd - 0.2} v(xcore.ss)={vdd - 0.2}
+.nodeset v(xcore.xvddlok.sense)=0
 
 .control
 set num_threads=1
 
 op
 let vout_op = v(vout)
+let vin_level = v(vin)
+let vddl_level = v(vddl)
+set vin_level = "$&vin_level"
+set vddl_level = "$&vddl_level"
 let gate_op = v(gate)
 set vout_op = "$&vout_op"
 set gate_op = "$&gate_op"
@@ -93,10 +103,17 @@ echo "psrr_100k = $&psrr_100k"
 * ------------------------------------------------------------------------------
 * ngspice may reach the operating point only through its transient fallback,
 * which can stop short of the settled state. The same circuit is powered up
-* from 0 V (each DC value set to 0, since ngspice starts a transient from the
-* DC values) and left to settle, and the larger of the VOUT and gate differences
-* is printed, so every run shows whether its AC result stands on a settled
-* point.
+* from 0 V (each source given its ramp and its DC value set to 0, since ngspice
+* starts a transient from the DC values) and left to settle, and the larger of
+* the VOUT and gate differences is printed, so every run shows whether its AC
+* result stands on a settled point.
+alter @vsupply[pwl]       = [ 0 0  1e-6 $vin_level ]
+alter @vlogic[pwl]        = [ 0 0  1e-6 $vddl_level ]
+alter @vrefsrc[pwl]       = [ 0 0  1e-6 0.6 ]
+alter @vhigh[pwl]         = [ 0 0  1e-6 $vddl_level ]
+alter @vbias_source[pwl]  = [ 0 0  2e-6 0  2.001e-6 $vddl_level ]
+alter @vamp_source[pwl]   = [ 0 0  2.2e-6 0  2.201e-6 $vddl_level ]
+alter @vpass_source[pwl]  = [ 0 0  2.4e-6 0  2.401e-6 $vddl_level ]
 foreach source vsupply vlogic vrefsrc vhigh vbias_source vamp_source vpass_source
   alter @$source[dc] = 0
 end

@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 * Enables at VIN level
 * ------------------------------------------------------------------------------
-xvddlok     vin vss vddl ok                                      vddlok
+xvddlok     vin vss vddl bias_en_h ok                            vddlok
 xshift_bias vin vss vddl bias_en ok bias_en_h                    lshift
 xshift_amp  vin vss vddl amp_en  ok amp_en_h                     lshift
 xshift_pass vin vss vddl pass_en ok pass_en_h                    lshift
