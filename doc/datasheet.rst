@@ -101,13 +101,14 @@ before it accepts an enable, and en must not rise before then. The delay from th
 vddl ramp to the detector's output is given below (vddl_detector bench of
 signoff/datasheet/datasheet.toml, schematic).
 
-==========  ===========  ===========
-Corner      Delay (us)   Trip (V)
-==========  ===========  ===========
-tt          2.59         0.863
-slow_cold   4.40         0.775
-fast_hot    2.04         0.941
-==========  ===========  ===========
+==========  ===========  ==============  ===============  ============  ================
+Corner      Delay (us)   Trip, rising    Trip, falling    Running       Power-down
+                         (V)             (V)              (uA)          (nA)
+==========  ===========  ==============  ===============  ============  ================
+tt          0.91         0.751           0.719            1.88          0.016
+slow_cold   1.06         0.823           0.811            1.43          0.068
+fast_hot    0.78         0.647           0.617            2.22          0.152
+==========  ===========  ==============  ===============  ============  ================
 
 3.5 Trim
 --------

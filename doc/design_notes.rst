@@ -178,7 +178,10 @@ hold absorb it.
 The RC deglitch took 220 to 350 ns from VOUT's fall to bad over the corners, which left nothing of
 the 350 ns budget at slow_cold. Equal mirrored currents into a cap_cmim, against a threshold at
 VIN/2, make the delay C*VIN/(2*I). Low VIN meets the wcs capacitor at slow_cold and high VIN the bcs
-one at fast_hot, so it stays at 232 to 236 ns.
+one at fast_hot, so it stayed at 232 to 236 ns. At VIN 3.3 V the same stage took 410 ns, over the
+budget. The capacitor now swings between vss and vddl, charged through a 4:1 PMOS mirror from vddl
+and read by a thin-oxide inverter, and the delay is 243 to 249 ns at every corner of both input
+ranges (pgcomp bench).
 
 1.21 Wake-up over budget with a symmetric deglitch
 --------------------------------------------------
@@ -266,6 +269,46 @@ VOUT at pg 0.2 mV apart. A 2 ns maximum step on top of it took 72 s, but a 2 ns 
 run before (note 1.26), so the benches keep 1 ns. The dc bench gained nothing from the tolerance (39
 against 40 s), since its 2 ns step sets its cost, and keeps 1e-4. .ci/run prints its user and system
 time and each bench's core-minutes.
+
+1.30 vddl read as absent at VIN 3.3 V
+------------------------------------
+
+The first vddl detector sensed vddl with a PMOS whose source sat on VIN, so its trip moved with
+VIN. At 3.3 V it read vddl as absent and held every level shifter off, and nothing woke. Four
+circuits referenced to ground followed. A thin-oxide NMOS 600 um long as the reference leaked
+from its gate into its channel as much as the channel carried at fast_hot (-334 nA at the drain).
+Pairs of thick-oxide devices alone share one threshold and never crossed. A thick-oxide PMOS
+against an NMOS in the vddl domain tripped anywhere from 0.68 to 1.16 V over the sf and fs
+corners. A thin-oxide reference against a thick-oxide sensor, both with vddl on their gates,
+worked, but ran always and drew 0.3 to 3 uA, over the power-down budget. In the detector as built
+the reference runs only while the shifted bias_en is high or the detector reads vddl as absent. It
+trips at 0.65 to 0.87 V over the three corners and VIN 1.62 to 3.63 V, 14 mV apart at VIN 1.8 and
+3.3 V, and draws 1.4 to 2.2 uA while the macro runs and at most 0.15 nA at power-down at VIN 1.8
+and 1.98 V (vddl_detector bench of the datasheet configuration). Runs of the same bench by hand at
+VIN 3.63 V gave 2.3 uA and 0.3 nA at fast_hot. The trip follows the thick-oxide NMOS threshold that the level
+shifters need, and so sits under the plan's window of 0.75 to 0.99 V at fast_hot.
+
+1.31 Level shifters short of margin at VIN 3.63 V
+-------------------------------------------------
+
+With 1 um long cross-coupled PMOS and 1 um wide input NMOS, the shifters' input devices gave only
+1.0 to 1.6 times the pull-up current at VIN/2 with VIN 3.63 V and vddl 1.08 V over the five process
+corners. The input NMOS are now 3 um wide and the cross-coupled PMOS 2 um long, for 2.9 to 4.5
+times. The lshift bench at sf, -40 C, VIN 3.63 V and vddl 1.08 V flips in 0.77 ns rising and 2.26
+ns falling, and at ss, -40 C, VIN 1.62 V and vddl 1.32 V in 0.53 and 4.72 ns (runs of the lshift
+bench by hand at each corner's model library).
+
+1.32 No operating point above VIN 1.8 V
+---------------------------------------
+
+The loop, PSRR and noise benches found no operating point at VIN 2.5 to 3.63 V. Newton's search,
+gmin stepping and source stepping all failed on the loop through the vddl detector and the level
+shifters' latches, and ngspice's transient fallback starts each source at its transient value at
+0 s, which the benches' power-up ramps had set to 0 V. It settled with VIN at 0. Node sets on the
+detector and the latches helped at one VIN and not at the next. Each source is now DC alone for
+the operating point, so the fallback powers the circuit up at its own supplies, and the check at
+the end of each bench gives the sources their ramps by alter. The loop bench at tt and VIN 3.3 V
+then found the point with a shift of 0.003 mV against the settled transient.
 
 2. Stretch rows not met
 =======================
