@@ -11,6 +11,7 @@
 .include ../spice/fastpath.sp
 .include ../spice/softstart.sp
 .include ../spice/pass.sp
+.include ../spice/limit.sp
 .include ../spice/divider.sp
 .include ../spice/pgcomp.sp
 .include ../spice/lshift.sp
@@ -73,8 +74,9 @@ cbad       bad   0  5f
 set num_threads=1
 save vout
 * A 20 ns maximum step stopped at slow_cold during the wake with a time step
-* too small at vref. 2 ns goes through.
-tran 5n 28u 0 2n
+* too small at vref. 5 ns goes through at every corner of both ranges, takes
+* under half the time of 2 ns, and moved no figure by 0.1 mV.
+tran 5n 28u 0 5n
 
 * ------------------------------------------------------------------------------
 * Figures

@@ -11,6 +11,7 @@
 .include ../spice/fastpath.sp
 .include ../spice/softstart.sp
 .include ../spice/pass.sp
+.include ../spice/limit.sp
 .include ../spice/divider.sp
 .include ../spice/pgcomp.sp
 .include ../spice/lshift.sp

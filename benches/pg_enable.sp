@@ -12,6 +12,7 @@
 .include ../spice/fastpath.sp
 .include ../spice/softstart.sp
 .include ../spice/pass.sp
+.include ../spice/limit.sp
 .include ../spice/divider.sp
 .include ../spice/pgcomp.sp
 .include ../spice/lshift.sp
@@ -71,9 +72,11 @@ rhold    hold     vout  1k
 
 * From 2.6 us a bench source pulls VOUT toward 1.0 V through 0.1 ohm, with a
 * 100 ns edge on its enable. It beats the pass device at full drive, so VOUT
-* stays under the trip.
+* stays under the trip. The one-sided pull is rounded over about 1 mV. With
+* the current limit VOUT settles 2 mV above 1.0 V, and a hard max() there
+* stopped the run at VIN 3.3 V on a timestep too small.
 vpull_on pull_on  0  pwl(0 0  2.6u 0  2.7u 1)
-bpull    vout     0  i = v(pull_on) * max(v(vout) - 1.0, 0) / 0.1
+bpull    vout     0  i = v(pull_on) * 0.5 * (v(vout) - 1.0 + sqrt((v(vout) - 1.0) * (v(vout) - 1.0) + 1e-6)) / 0.1
 
 * reltol 1e-3 takes half the time of 1e-4 on the whole macro, with the
 * sequencer as transistors, and moved no figure by more than 0.2 mV.

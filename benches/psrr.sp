@@ -11,6 +11,7 @@
 .include ../spice/fastpath.sp
 .include ../spice/softstart.sp
 .include ../spice/pass.sp
+.include ../spice/limit.sp
 .include ../spice/divider.sp
 .include ../spice/pgcomp.sp
 .include ../spice/lshift.sp
@@ -70,6 +71,7 @@ cbad       bad   0  5f
 .nodeset v(xcore.ok)={vdd - 0.2} v(xcore.bias_en_h)={vdd - 0.2} v(xcore.amp_en_h)={vdd - 0.2}
 .nodeset v(xcore.pass_en_h)={vdd - 0.2} v(xcore.pg_en_h)={vdd - 0.2} v(xcore.ss)={vdd - 0.2}
 .nodeset v(xcore.xvddlok.sense)=0
+.nodeset v(xcore.xlimit.ndiode)=0
 
 .control
 set num_threads=1

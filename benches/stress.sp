@@ -12,6 +12,7 @@
 .include ../spice/fastpath.sp
 .include ../spice/softstart.sp
 .include ../spice/pass.sp
+.include ../spice/limit.sp
 .include ../spice/divider.sp
 .include ../spice/pgcomp.sp
 .include ../spice/lshift.sp
@@ -65,9 +66,10 @@ xpg_load   pg_load  pg  vddl  0  sg13g2_inv_1
 vshort_on  short_on  0  pwl(0 0  2.5u 0  2.505u 1  4.5u 1  4.505u 0)
 bshort     vout      0  i = v(short_on) * v(vout) / 1
 
-* reltol 1e-3 takes half the time of 1e-4 on the whole macro, with the
-* sequencer as transistors, and moved no figure by more than 0.2 mV.
-.option method=gear reltol=1e-3 rshunt=1e12
+* The other whole-macro benches run at reltol 1e-3. Here the run stopped at
+* 1e-3 on a timestep too small in the short at fast_hot, and 1e-4 takes about
+* 3 minutes.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

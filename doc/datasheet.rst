@@ -5,10 +5,10 @@ snap-rail 1.20 V capacitor-less LDO, IHP SG13G2
 1. Description
 ==============
 
-snap-rail is a low-dropout regulator hard macro for IHP SG13G2. It takes VIN from 1.62 to 1.98 V and
-delivers 1.20 V at 0 to 10 mA into 50 pF of on-chip cap_cmim, with no external capacitor, between
--40 and 85 C. A sequencer on the always-on 1.2 V logic supply vddl wakes it from power-down to
-power-good in 2 us or less.
+snap-rail is a low-dropout regulator hard macro for IHP SG13G2. It takes VIN from 1.62 to 1.98 V or
+from 2.97 to 3.63 V, with no mode pin, and delivers 1.20 V at 0 to 10 mA into 50 pF of on-chip
+cap_cmim, with no external capacitor, between -40 and 85 C. A sequencer on the always-on 1.2 V logic
+supply vddl wakes it from power-down to power-good in 2 us or less.
 
 The error amplifier is a PMOS pair with split-length NMOS loads. Both compensation capacitors return
 into the split nodes, so the first-stage output carries no capacitor of its own and the loop is
@@ -16,7 +16,9 @@ compensated indirectly. The second stage sinks the current of a PMOS diode that 
 mirrors 13.3:1, and the amplifier's bias follows a 1:200 sense copy of the pass current. A class-AB
 transient path, cut off at rest, sinks from the pass gate on a droop and clamps VOUT on a release.
 A power-good comparator on a second divider tap trips at 92% of 1.20 V through a symmetric
-deglitch, and the sequencer raises pg only after good has held four clock periods.
+deglitch, and the sequencer raises pg only after good has held four clock periods. A current limit
+compares a copy of the sense current against a reference and pulls the soft-start node down past
+its knee, so that an overload folds VOUT back and a short settles at 21 to 26 mA.
 
 The block diagram shows the signal flow.
 
@@ -34,6 +36,7 @@ The block diagram shows the signal flow.
                               pgcomp ─► bad (vddl) ─► seq ─► pg (good held 4 clocks)│
     en, rst_n, clk ─► seq (sg13g2_stdcell) ─► lshift x4 ─► bias_en amp_en pass_en pg_en
     vddlok (VIN) ─► holds every lshift off and VOUT low while vddl is absent
+    limit (sense copy against a reference) ─► pulls the softstart ramp down past the knee
 
 2. Pins
 =======
@@ -43,7 +46,7 @@ The macro's subcircuit is snap_rail in spice/snap_rail.sp. Its pins are listed b
 =======  =========  ========  ===============================================================
 Pin      Direction  Domain    Function
 =======  =========  ========  ===============================================================
-vin      supply     VIN       input supply, 1.62 to 1.98 V
+vin      supply     VIN       input supply, 1.62 to 1.98 V or 2.97 to 3.63 V
 vss      supply     ground    ground of both domains
 vout     output     VOUT      regulated 1.20 V, 0 to 10 mA, 50 pF of cap_cmim on chip
 vddl     supply     vddl      always-on logic supply, 1.08 to 1.32 V
@@ -80,7 +83,8 @@ Step   Output                    Clock edges after en    Function
 --------------
 
 bad rises when VOUT falls under 1.104 to 1.115 V and falls when VOUT rises above the trip plus
-about 20 mV. Both edges pass a deglitch of 232 to 236 ns, so a 150 ns dip never reaches bad. bad
+about 20 mV. Both edges pass a deglitch of 243 to 250 ns in either input range, so a 150 ns dip
+never reaches bad. bad
 clears pg asynchronously, with the clock running or stopped. pg rises at the fifth clock edge after
 bad falls, 200 to 250 ns later, so a good shorter than four periods never reaches pg. With VIN
 absent every VIN-domain node reads 0, which the comparator's output reads as bad.
@@ -89,15 +93,18 @@ absent every VIN-domain node reads 0, which the comparator's output reads as bad
 --------------
 
 en low clears every flop of the sequencer asynchronously and all enables fall together. The pass
-gate is pulled to VIN within 11.3 ns at 10 mA, and the macro then draws at most 0.062 uA from VIN.
+gate is pulled to VIN within 14.5 ns at 10 mA, and the macro then draws at most 0.058 uA from VIN
+at 1.98 V and 0.073 uA at 3.63 V (fast_hot).
 
 3.4 Power-up sequencing
 -----------------------
 
 VIN and vddl may come up in either order. While vddl is absent, the vddl detector on VIN holds
-every level shifter off, the pass gate at VIN and VOUT at vss, and VOUT stays under 8.7 mV on a VIN
-ramp of 1 or 100 us (10.3 mV at the process crossings). After vddl returns the detector needs time
-before it accepts an enable, and en must not rise before then. The delay from the start of a 1 us
+every level shifter off, the pass gate at VIN and VOUT at vss. VOUT stays under 8.7 mV on a VIN ramp
+of 1 or 100 us to 1.62 to 1.98 V, and under 11.6 mV on a ramp to 2.97 to 3.63 V. The last run at the
+process crossings gave 10.3 mV, but it predates the vddl detector, the level shifters and the
+current limit as built. After vddl returns the detector needs time before it accepts an enable, and
+en must not rise before then. The delay from the start of a 1 us
 vddl ramp to the detector's output is given below (vddl_detector bench of
 signoff/datasheet/datasheet.toml, schematic).
 
@@ -105,9 +112,9 @@ signoff/datasheet/datasheet.toml, schematic).
 Corner      Delay (us)   Trip, rising    Trip, falling    Running       Power-down
                          (V)             (V)              (uA)          (nA)
 ==========  ===========  ==============  ===============  ============  ================
-tt          0.91         0.751           0.719            1.88          0.016
-slow_cold   1.06         0.823           0.811            1.43          0.068
-fast_hot    0.78         0.647           0.617            2.22          0.152
+tt          0.92         0.751           0.719            1.88          0.016
+slow_cold   1.07         0.839           0.807            1.43          0.069
+fast_hot    0.80         0.647           0.617            2.22          0.147
 ==========  ===========  ==============  ===============  ============  ================
 
 3.5 Trim
@@ -117,8 +124,46 @@ trim1 and trim0 short units of the divider's bottom leg. Codes 0 to 3 (trim1 as 
 fb ratios of 24/47, 23.5/46.5, 23/46 and 22.5/45.5, about 1.1% of VOUT a step. Only the mid code
 (trim1 high, trim0 low) is simulated by the sign-off.
 
+3.6 Current limit and output short
+---------------------------------
+
+A tenth of the amplifier's sense diode current, 1/2000 of the pass current at VOUT 1.2 V, is
+compared against a reference from the pbias line. Past the knee, near 15 mA at tt where the
+copy's 7.7 uA at 10 mA meets the reference's 11.7 uA, twice the excess
+discharges the soft-start node. The amplifier then follows the lower ss, VOUT folds back, and the
+current settles where the discharge balances the soft-start source. Below the knee the limit draws
+only the copy's current, 7.7 uA at 10 mA. The 0.1 to 10 mA step of the step bench takes ss down
+by 24 mV from VIN at fast_hot (a run of the bench by hand), far above the 0.6 V where the amplifier
+would see it.
+
+In a short, VOUT's fall reaches the amplifier within a nanosecond and the gate reaches its stop
+before ss has come down, so the VIN current is not limited for the first 420 ns at tt. This misses
+the project row of 30 mA over the whole short and stands in signoff/pending. After the release
+VOUT comes back on the soft-start ramp with no overshoot. The table gives the short bench's figures,
+a 1 ohm short of 2 us after a wake at 10 mA, at each corner of both ranges (schematic, amplifier
+extracted).
+
+==========  =======  ============  ============  ============  ============  ============
+Corner      VIN      First peak    Settled       Release       pg fall       VOUT 2 us
+            (V)      (mA)          (mA)          peak (V)      (ns)          after (V)
+==========  =======  ============  ============  ============  ============  ============
+tt          1.80     41.9          25.1          1.1966        241.6         1.1966
+slow_cold   1.62     27.4          21.0          1.1954        249.3         1.1954
+fast_hot    1.98     57.1          26.0          1.1975        237.2         1.1975
+tt          3.30     171.5       24.1       1.1987       230.0       1.1987
+slow_cold   2.97     134.6       23.5       1.1982       234.1       1.1982
+fast_hot    3.63     211.8       24.5       1.1992       228.4       1.1992
+==========  =======  ============  ============  ============  ============  ============
+
+The settled figure is the mean VIN current over the last microsecond of the short. The pg fall is
+timed from VOUT passing under 1.104 V, and pg never stands high while VOUT is under the trip outside
+the 350 ns allowed.
+
 4. Electrical characteristics
 =============================
+
+4.1 VIN 1.62 to 1.98 V
+----------------------
 
 The table gives each figure at tt (VIN 1.8 V, 27 C) and its least and greatest over the three
 corners tt, slow_cold (ss, VIN 1.62 V, vddl 1.08 V, -40 C) and fast_hot (ff, VIN 1.98 V, vddl
@@ -134,42 +179,111 @@ VOUT, mid code                              0 to 10 mA, VIN 1.62   1.1955       
                                             and 1.98 V
 VOUT, mid code                              no load                1.2014    1.2023    1.2033    V       model bench, core
 VOUT, mid code                              10 mA                  1.1955    1.1967    1.1976    V       model bench, core
-VOUT with mismatch                          10 samples at tt       1.1905              1.2065    V       dc bench
+VOUT with mismatch                          10 samples at tt       1.1908              1.2054    V       dc bench
 VOUT after wake-up                          10 mA                  1.1955    1.1967    1.1976    V       wake bench
 Load regulation                             0 to 10 mA, worst      5.85      6.65      7.43      mV      model
                                             VIN of 1.62 to 1.98 V
 Line regulation                             VIN 1.62 to 1.98 V,    5.02      5.40      5.50      mV/V    model
                                             worst load
-Phase margin, worse of gate and fb probes   0 and 10 mA            48.85     49.68     52.65     deg     loop bench
-Phase margin, worse of gate and fb probes   0.1 and 1 mA           49.15     52.76     56.94     deg     loop bench
-Undershoot                                  0.1 to 10 mA, 100 ns   113.0     128.9     147.5     mV      step bench
-Release peak                                10 to 0 mA, 100 ns,    1.2851    1.2934    1.3028    V       step bench
+Phase margin, worse of gate and fb probes   0 and 10 mA            48.83     49.68     52.67     deg     loop bench
+Phase margin, worse of gate and fb probes   0.1 and 1 mA           49.11     52.73     56.88     deg     loop bench
+Undershoot                                  0.1 to 10 mA, 100 ns   113.6     129.1     147.7     mV      step bench
+Undershoot at pg's rise                     0.1 to 10 mA, 100 ns   103.3     119.2     135.5     mV      step_pg bench
+Release peak                                10 to 0 mA, 100 ns,    1.2849    1.2932    1.3027    V       step bench
                                             VIN 1.98 V
 PSRR                                        100 kHz, 10 mA         44.86     44.86     47.42     dB      psrr bench
-Quiescent current                           no load                          84.1                uA      iq bench
-Ground current                              10 mA                  1010      1044      1065      uA      iq bench
-Power-down current                          en low                                     0.062     uA      off bench (fast_hot)
+Quiescent current                           no load                          86.7                uA      iq bench
+Ground current                              10 mA                  1023      1054      1075      uA      iq bench
+Power-down current                          en low                                     0.058     uA      off bench (fast_hot)
 Output noise                                10 Hz to 1 MHz, 0 mA   66.4      76.1      83.6      uV rms  model
 Output noise                                10 Hz to 1 MHz, 10 mA  63.6      70.7      76.9      uV rms  model
 Output noise                                10 Hz to 1 MHz, 0 mA             72.3                uV rms  noise bench
 Output noise                                10 Hz to 1 MHz, 10 mA            67.7                uV rms  noise bench
 Output noise density                        10 kHz, 0 and 10 mA              118, 130            nV/rtHz noise bench
-Wake-up, en to pg                           10 mA, from 0 V                  1.675     1.676     us      wake bench
-Wake-up, en to pg                           no load, from 0 V      1.525     1.625     1.676     us      wake bench
-Wake-up overshoot                           0 and 10 mA            0         0         0.08      %       wake bench
-VOUT when pg first rises                    10 mA                  1.1915    1.1941    1.1963    V       wake bench
+Wake-up, en to pg                           10 mA, from 0 V        1.675     1.675     1.725     us      wake bench
+Wake-up, en to pg                           no load, from 0 V      1.575     1.625     1.626     us      wake bench
+Wake-up overshoot                           0 and 10 mA            0         0.14      0.14      %       wake bench
+VOUT when pg first rises                    10 mA                  1.1919    1.1944    1.1968    V       wake bench
 pg trip, falling                            4 mV/us, mid code      1.1055    1.1055    1.1064    V       pgcomp bench
-pg deglitch                                 1.2 to 1.0 V step      232.0     232.1     236.4     ns      pgcomp bench
-pg fall after VOUT stays under the trip     VOUT held low          234.8     234.9     238.6     ns      pg_enable bench
-pg rise after bad falls                     clock running          234.9     234.9     235.1     ns      seq bench
+pg deglitch                                 1.2 to 1.0 V step      243.1     244.2     248.3     ns      pgcomp bench
+pg fall after VOUT stays under the trip     VOUT held low          236.5     241.2     245.9     ns      pg_enable bench
+pg rise after bad falls                     clock running          234.8     234.9     235.1     ns      seq bench
+Short current, settled                      1 ohm, after 1 us      21.0      25.1      26.0      mA      short bench
 ==========================================  =====================  ========  ========  ========  ======  =====================
 
 The two VOUT rows marked model bench, core are the whole core's settled transient inside the model
 bench at the corner's own VIN. The ground current at 10 mA is the iq bench at 10 mA less the load,
-at tt from the ground_current bench of make curves and at the other corners from ``signoff sim
-signoff/snap_rail.toml iq --corner C --at iload=0.01``. The model's regulation and noise rows come
-from make model-sweeps (doc/model_results.md). The noise bench runs the whole circuit's .noise at tt
-only (make curves).
+from ``signoff sim signoff/snap_rail.toml iq --corner C --at iload=0.01`` at each corner. The model's
+regulation and noise rows come from make model-sweeps (doc/model_results.md). The noise bench runs
+the whole circuit's .noise at tt only (make curves).
+
+4.2 VIN 2.97 to 3.63 V
+----------------------
+
+The table gives the same figures from ``signoff run signoff/snap_rail_3v3.toml`` at tt (VIN 3.3 V,
+vddl 1.2 V, 27 C), slow_cold (ss, VIN 2.97 V, vddl 1.08 V, -40 C) and fast_hot (ff, VIN 3.63 V, vddl
+1.32 V, 85 C), with the amplifier extracted and every other block as its schematic. The model, the
+mismatch run and the sequencer's benches are not repeated at this range, as their figures do not
+move with VIN.
+
+==========================================  =====================  ========  ========  ========  ======  =====================
+Parameter                                   Conditions             Min       Typ       Max       Unit    Source
+==========================================  =====================  ========  ========  ========  ======  =====================
+VOUT, mid code                              0 to 10 mA, VIN 2.97   1.1984              1.2038    V       dc bench
+                                            and 3.63 V
+Phase margin, worse of gate and fb probes   0 and 10 mA            44.21     46.85     50.13     deg     loop bench
+Phase margin, worse of gate and fb probes   0.1 and 1 mA           48.06     51.62     55.12     deg     loop bench
+Undershoot                                  0.1 to 10 mA, 100 ns   104.1     121.8     136.3     mV      step bench
+Undershoot at pg's rise                     0.1 to 10 mA, 100 ns   88.7      102.1     115.3     mV      step_pg bench
+Release peak                                10 to 0 mA, 100 ns,    1.2804    1.2888    1.2971    V       step bench
+                                            VIN 3.63 V
+PSRR                                        100 kHz, 10 mA         47.78     47.78     47.99     dB      psrr bench
+Quiescent current                           no load                          89.3                uA      iq bench
+Ground current                              10 mA                  1055      1055      1061      uA      iq bench
+Power-down current                          en low, VIN 3.63 V                         0.073     uA      off bench (fast_hot)
+Wake-up, en to pg                           10 mA, from 0 V        1.525     1.575     1.576     us      wake bench
+Wake-up, en to pg                           no load, from 0 V      1.325     1.375     1.426     us      wake bench
+Wake-up overshoot                           0 and 10 mA            0         0.06      0.10      %       wake bench
+VOUT when pg first rises                    10 mA                  1.1960    1.1975    1.1985    V       wake bench
+pg trip, falling                            4 mV/us, mid code      1.1052    1.1055    1.1059    V       pgcomp bench
+pg deglitch                                 1.2 to 1.0 V step      247.8     247.8     249.5     ns      pgcomp bench
+pg fall after VOUT stays under the trip     VOUT held low          229.2     232.2     235.5     ns      pg_enable bench
+pg fall in a brown-out                      VIN to 0.6 V, 10 mA    263.5     321.3     375.6     ns      brown_out bench
+Gate off after the enables fall             10 mA                  5.3       6.1       7.5       ns      off bench
+VOUT peak, VIN ramped with vddl absent      1 and 100 us ramps     7.8       9.9       11.6      mV      power_up bench
+Short current, settled                      1 ohm, after 1 us      23.5      24.1      24.5      mA      short bench
+==========================================  =====================  ========  ========  ========  ======  =====================
+
+The phase margin at slow_cold and 10 mA and the brown-out's pg fall at slow_cold miss their rows
+and stand in signoff/pending (design notes, sections 3.2 and 3.4). The ground current is from
+``signoff sim signoff/snap_rail_3v3.toml iq --corner C --at iload=0.01``.
+
+4.3 Power and device ratings
+----------------------------
+
+At VIN 3.63 V and 10 mA the pass device drops 2.43 V and dissipates 24.3 mW, and the macro draws
+1.06 mA more than the load. A settled short at 3.63 V draws 24.5 mA, 89 mW from VIN,
+for as long as it lasts. The kit's process specification (SG13G2 Process Specification, sections 2.4
+and 2.5) rates the thick-oxide devices at 3.3 V gate to source, which the sign-off holds for the gate
+against either end of the channel, and gives a drain breakdown of at least 5.3 V. The stress bench
+runs the whole macro at fast_hot and VIN 3.63 V through a wake at 10 mA, a 2 us short and a
+power-down, and prints the largest voltage across each pair of terminals of every device. Its
+results are given below. The thin-oxide devices are the sequencer's cells on vddl and the vddl
+detector's reference, printed for reference and held to no row.
+
+============================  ============  ============  ============
+Devices                       Gate-source   Gate-drain    Drain-source
+                              (V)           (V)           (V)
+============================  ============  ============  ============
+Thick oxide, sg13_hv          8.12        7.09        8.12
+Held to                       3.3           3.3           5.3
+Thin oxide, sg13_lv           1.43          1.43          1.63        
+============================  ============  ============  ============
+
+The thick-oxide gate figures are over their rating. The gates of the VIN-domain logic, the level
+shifters and the transient path's switches swing from vss to VIN, and the vddl detector's
+hysteresis node falls under vss when bias_en rises (design notes, notes 1.36 and section 3.3). Both
+stand in signoff/pending.
 
 5. Model
 ========
@@ -251,18 +365,20 @@ feed-forward zero and pole at most at the slew limit of the tail current over Cc
 and the tap leads VOUT through its own zero and pole. The third is the comparator's delay on a
 0.3 V/us ramp of its tap. The last is the sequencer's hold of five clock edges after bad falls, on
 the wake bench's clock. The model's figures (make model-sweeps, doc/model_results.md) are given below
-against the wake bench at 10 mA. Both land on the same clock edge at every corner.
+against the wake bench at 10 mA. They land on the same clock edge at slow_cold. At tt the model lands
+one clock period late and at fast_hot one period early, so the model's wake-up is good to a clock
+period.
 
 ==========  ===========  ==========  ===========  ==========
 Corner      en to        pass_en to  Comparator   Model,
             pass_en      tap trip                 wake bench
 ==========  ===========  ==========  ===========  ==========
-tt          475 ns       708 ns      289 ns       1.675 us,
+tt          475 ns       721 ns      294 ns       1.725 us,
                                                  1.675 us
-slow_cold   475 ns       665 ns      301 ns       1.676 us,
+slow_cold   475 ns       666 ns      298 ns       1.676 us,
                                                  1.676 us
-fast_hot    475 ns       688 ns      283 ns       1.675 us,
-                                                 1.675 us
+fast_hot    475 ns       691 ns      286 ns       1.675 us,
+                                                 1.725 us
 ==========  ===========  ==========  ===========  ==========
 
 6. Sequencer
@@ -341,8 +457,22 @@ Each curve is made by ``make datasheet``, which runs the target named under it.
 
 CI runs .ci/run on a clean clone. It builds the sequencer's netlist, the gm/ID tables and the
 amplifier's layout, makes the wake and step plots, runs the project's tests and runs ``signoff run``
-on signoff/snap_rail.toml and signoff/ea.toml. The planted faults below are each applied to a copy
-by the sign-off and must turn a passing row into a failing one.
+on each configuration in signoff/. The configurations are listed below.
+
+==============================  =====================================================================
+Configuration                   Holds
+==============================  =====================================================================
+signoff/snap_rail.toml          every row of the specification at VIN 1.62 to 1.98 V, the project's
+                                rows, the model, the sequencer's benches and flow, the planted faults
+signoff/snap_rail_3v3.toml      the specification's rows restated at VIN 2.97 to 3.63 V, the project
+                                rows whose figures move with VIN, and the device ratings
+signoff/ea.toml                 the error amplifier's DRC, LVS and open-loop gain on its layout
+==============================  =====================================================================
+
+signoff/pending lists every row that is not met, with its reason, and CI prints it. CI stays
+within a budget of 170 core-minutes, the user and system time that .ci/run prints at its end. The
+cost of each bench is in doc/ci_cost.md. The planted faults below are each applied to a copy by the
+sign-off and must turn a passing row into a failing one.
 
 ==========================================  =======================================  ================
 Fault                                       Slip                                     Caught by
@@ -353,6 +483,11 @@ tests/faults/layout_dummy_gate              pair's end dummies gated by vref    
 tests/faults/logic_short_hold               pg's hold counts one edge too few        logic_bench
 ==========================================  =======================================  ================
 
-The process crossings run by make crossings, outside CI (doc/crossings_table.md). The trim codes
-other than the mid code, the noise of the bias current and the reference's own source, and the
-mismatch on the model are not run.
+Two runs stay outside CI. ``make crossings`` runs the whole circuit at the process crossings (sf
+and fs at -40 and 85 C, VIN 1.98 V with vddl 1.08 V and VIN 1.62 V with vddl 1.32 V) and writes
+doc/crossings_table.md. ``make midrange`` runs the wake, loop and step benches at VIN 2.5 V, between
+the two ranges, at the three process corners and writes doc/midrange_table.md. Its last run met the
+wake and step rows, its loop bench's operating point failed at tt with no load, and the other loop
+runs gave 44.70 deg at worst, at slow_cold and 10 mA, under the 45 deg row. The trim codes other
+than the mid code, the noise of the bias current and the reference's own source, and the mismatch on
+the model are not run.

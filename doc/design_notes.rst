@@ -310,6 +310,62 @@ the operating point, so the fallback powers the circuit up at its own supplies, 
 the end of each bench gives the sources their ramps by alter. The loop bench at tt and VIN 3.3 V
 then found the point with a shift of 0.003 mV against the settled transient.
 
+1.33 No current limit in a short
+-------------------------------
+
+After a wake at 10 mA, a 1 ohm short drew 27, 41 and 57 mA from VIN at slow_cold, tt and fast_hot,
+for as long as it lasted. The second stage pulled the gate to its stop, and nothing bounded the pass
+current below what the pass device gives with the whole of VIN across its gate. The limit block
+(spice/limit.sp) now compares a tenth of the amplifier's sense diode current against a pbias
+reference, and twice the excess discharges the soft-start node. The amplifier then follows ss, and
+VOUT folds back at a fixed current. In the short the VIN current settles at 21.0, 25.1 and 26.0 mA,
+and after the release VOUT comes back on the soft-start ramp with no overshoot (short bench of each
+corner, schematic).
+
+1.34 A limit through fb hid an overload from pg
+-----------------------------------------------
+
+The first limit steered the excess into fb through a differential pair against vref. In the
+pg_enable bench's pull of VOUT to 1.0 V through 0.1 ohm, it lifted fb to 0.55 to 0.66 V and with it
+the pg tap, which sits on the same divider above fb, over vref. bad never rose, pg stayed high with
+VOUT at 1.0 V, and the limit cycled between 4 and 20 mA with a period near 120 ns. A limit that
+moves fb moves the power-good tap. The limit now pulls ss down, which leaves the divider to VOUT.
+
+1.35 The limit's reference delayed the wake
+-------------------------------------------
+
+The first limit's reference, 40 pbias units of w=2u l=4u, added about 320 um2 of gate to the pbias
+line. At pass_en, 0.6 us into the wake at tt, pbias stood at 1.15 V where it had reached 0.80 V
+without the limit, and its final level is 0.77 V. The reference was still weak,
+the first current peak of the wake tripped the limit three times, and pg came at 2.025 us at tt,
+over the 2 us row (first whole sign-off run with the limit). The reference is now w=5u l=1u, 5 um2 of
+gate, and the wake at 10 mA takes 1.725 us at tt as it did without the limit.
+
+1.36 The detector's hysteresis node falls to -4.6 V
+---------------------------------------------------
+
+The stress bench at fast_hot and VIN 3.63 V finds 8.2 V across the vddl detector's hysteresis
+device. With ok high, the node between the 12 um long hysteresis PMOS and its switch lies between
+two off devices. When bias_en rises and the long device's channel forms, its charge comes from that
+node alone, which falls from 3.58 to -4.58 V within 0.3 ns. A 4 by 4 um cap_cmim from the node to VIN
+held it, and the largest drain-source voltage over the macro fell to 4.43 V (stress bench by
+``signoff sim`` at fast_hot). With the cap in, the loop bench's operating point search failed in 4
+of its 12 runs at the high range and the pg_enable bench stopped at slow_cold on a timestep too
+small, so the cap is not in the macro and the rating row stands in signoff/pending (section 3.3).
+
+1.37 Runs stopped at VIN 3.3 V with the limit in
+------------------------------------------------
+
+Three benches of the high range stopped at tt once the limit was in. The pg_enable bench's pull
+of VOUT toward 1.0 V through 0.1 ohm was a hard max(), and with the limit VOUT settled 2 mV above
+its knee, where the run stopped on a timestep too small. The pull is now rounded over about 1 mV.
+The PSRR bench's operating point failed in every search. A node set on the limit's sink gate at
+vss, as on the enables, now gives it at every corner of both ranges, where one on lim as well failed
+at slow_cold and none at all failed at tt. The loop bench carries the same node set. The brown-out stopped as VIN fell through 0.76 V, where the
+fall pulled the limit's sink gate 70 mV under vss. The gate line carries its estimated 20 fF of
+wire, and the run completes. The last stop depends on the numerics more than on the circuit: a sink
+of half the width ran through as well.
+
 2. Stretch rows not met
 =======================
 
@@ -337,3 +393,74 @@ The worst margin is 48.85 deg, on the gate probe at slow_cold and 10 mA (extract
 gate probe's inner loop through Ccg crosses near 200 to 300 MHz at 10 mA, where the gate pole and the
 split-node poles lie. Smaller Ccg raised it at 10 mA but took the fb probe to 36 deg at 1 mA, larger
 loads brought a resonance near 40 MHz into the fb probe, and a pair of half the length lowered both.
+
+3. Project rows not met
+=======================
+
+These rows stand in signoff/pending with their best figures. Each attempt was run on the named
+bench by ``signoff sim`` at the corners given (schematic, amplifier extracted unless noted).
+
+3.1 VIN current in a short
+--------------------------
+
+The row holds the VIN current to 30 mA over the whole 2 us short, its first nanoseconds too. The
+limit holds the settled current, but the first 420 ns at tt are not limited. VOUT's fall reaches
+the amplifier through the divider's feed-forward cap and Cco within a nanosecond, o1 rises, and
+the second stage pulls the gate to its stop in 1.5 ns. The VIN current is then the pass current plus
+all the second stage sinks, and o1 lies inside the drawn amplifier, where no port reaches it.
+
+1. Excess of a 1:400 copy over 40 uA steered into fb through a pair against vref: 42.2, 57.6 and
+   27.5 mA at tt, fast_hot and slow_cold, settled at 26.3 to 26.8 mA. It hid an overload from pg
+   (note 1.34).
+2. The same with four times the steering current: 42.8, 58.8 and 27.7 mA, settled at 19.3 to 19.9 mA.
+3. An NMOS follower from VIN on the gate, 200 and then 1000 um wide, biased from two PMOS diodes in
+   series so that the gate could not fall under about 1.5 V below VIN: 41.5 to 42.2 mA at tt and
+   52.1 to 52.3 mA at fast_hot. The follower supplies what the second stage sinks, so the VIN
+   current hardly falls.
+
+The transient path's droop sink at a tenth of its width gave 42.0 mA at tt, so that path does not
+set the peak. The best figure is the limit as built, 27.4, 41.9 and 57.1 mA at VIN 1.62, 1.8 and
+1.98 V, and 134.6, 171.5 and 211.8 mA at 2.97, 3.3 and 3.63 V. A bound on the second stage's
+current, a device in series with its sink or a clamp on o1, would meet the row and needs a new
+layout of the amplifier.
+
+3.2 Phase margin at VIN 2.97 V
+------------------------------
+
+At slow_cold, VIN 2.97 V and 10 mA the gate probe gives 44.21 deg, against 45 deg. The gate probe's
+inner loop crosses higher at the high range, where the pass device has more gate drive. The attempts
+ran on the loop bench before the current limit was added, which moved the margin by 0.01 deg.
+
+1. A 1 pF cap from the gate to VIN: 39.26 deg.
+2. A 2 pF cap from the gate to VIN: 37.09 deg.
+3. A cap from the gate to VOUT of 1, 1.2, 1.5 and 2 pF: 45.36, 45.89, 46.81 and 48.62 deg at 10 mA,
+   but the fb probe at no load fell to 48.78, 47.53, 45.70 and 42.58 deg, and at 1.2 pF the first
+   range's worst margin fell from 48.85 to 45.00 deg.
+
+The best figure is 44.21 deg with the circuit as built. The gate probe's crossing sits where the
+gate pole and the split-node poles lie (section 2.2), and a change there is a change of the drawn
+amplifier.
+
+3.3 Device ratings at VIN 3.63 V
+--------------------------------
+
+The kit's process specification (SG13G2 Process Specification, sections 2.4 and 2.5) rates the
+thick-oxide devices at 3.3 V gate to source, which the rows hold for the gate against either end of
+the channel, and gives a drain breakdown of at least 5.3 V. The stress bench at fast_hot and 3.63 V
+gives 8.12 V gate to source, 7.09 V gate to drain and 8.12 V drain to source, all three at the vddl
+detector's hysteresis node (note 1.36). Without that node the largest figures were 4.13, 4.18 and
+4.43 V (the run of note 1.36 with the cap in), in the level shifters, the transient path and the
+amplifier, whose gates swing from vss to VIN. A local rail of at most 3.3 V for the VIN-domain logic
+and gate swings would meet the gate rows and is not built. The stress bench runs at a relative
+tolerance of 1e-4, as at 1e-3 it stopped in the short on a timestep too small.
+
+3.4 Brown-out at slow_cold and VIN 2.97 V
+-----------------------------------------
+
+The brown-out bench takes VIN from the corner's supply to 0.6 V in 1.5 us and back. At slow_cold
+and 2.97 V, VOUT collapses as VIN passes about 1.3 V, falling at 1.58 V/us, and pg falls
+375.6 ns after VOUT passes under the trip, over the 350 ns of the row, and so stands high past the
+time allowed. The comparator's OTA runs on VIN, which is at 1.2 V and still falling when VOUT
+collapses, and the deglitch on vddl adds about 250 ns. The macro without the current limit gave
+376.6 ns (``signoff sim`` of the brown-out bench on the circuit before the limit). The first range's
+VIN falls at 0.68 V/us and meets the row with 298.8 ns. No fix has been tried yet.

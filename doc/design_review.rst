@@ -177,3 +177,83 @@ reading. Findings L1 to L3 were measured, T1 to T5 found by reading the changed 
        VOUT staying under it.
      - pg_enable and brown_out benches, rows pg_enable_fall (238.6 ns) and brown_out_fall
        (277 ns); pgcomp bench, row pg_deglitch. Trim codes other than mid are not run by any bench.
+
+3. Review of the plan's later work
+==================================
+
+The plan's later work, the high input range and a current limit, was reviewed by reading and by
+runs of the landed circuit. K1, K2 and K4 were measured, K5 was read in the benches' waveforms, and
+P1, P2 and P5 were found by reading. Figures are from ``signoff run signoff/snap_rail.toml`` and
+``signoff run signoff/snap_rail_3v3.toml`` (schematic, amplifier extracted) unless another run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - K1
+     - After a wake at 10 mA, a 1 ohm short on VOUT drew 27 to 57 mA from VIN for as long as it
+       lasted, and its release peaked at 1.351 V at fast_hot.
+     - serious
+     - Current limit from a tenth of the sense diode's current against a reference, pulling the
+       soft-start node down (note 1.33). The short settles at 21.0 to 26.0 mA at VIN 1.62 to 1.98 V and 23.5 to 24.5 mA at 2.97 to
+       3.63 V, and VOUT returns on the
+       soft-start ramp, peaking at 1.1992 V at worst. The first 420 ns at tt are not limited, 27.4 to 57.1 mA at VIN 1.62 to 1.98 V
+       and 134.6 to 211.8 mA at 2.97 to 3.63 V at their peaks,
+       which stays open in signoff/pending (design notes, section 3.1).
+     - short bench at every corner of both ranges, rows short_current, short_release_peak,
+       short_pg_fall, short_pg_false, short_recovery and pg_drive_short; pg_enable bench's pull
+       through 0.1 ohm.
+   * - K2
+     - At VIN 3.3 V nothing woke: the vddl detector's sensing PMOS sat on VIN and read vddl as
+       absent.
+     - serious
+     - Detector referenced to ground (note 1.30), level shifters widened (note 1.31), each source
+       DC alone for the operating point (note 1.32), the hysteresis node held by a cap (note 1.36).
+       The high range wakes in 1.525 to 1.576 us at 10 mA.
+     - signoff/snap_rail_3v3.toml at 2.97, 3.3 and 3.63 V, every row of the specification restated
+       for the range; vddl_detector bench of signoff/datasheet/datasheet.toml; stress bench at
+       fast_hot and 3.63 V.
+   * - K4
+     - CI took 115 core-minutes and 25 minutes on 8 cores, too much for a second range on 2 cores in
+       120 minutes.
+     - serious
+     - pg_enable's levels run apart, the whole-macro benches at a relative tolerance of 1e-3
+       (note 1.29), and the high range holds only the benches whose figures move with VIN.
+     - .ci/run prints its user and system time and writes each bench's core-minutes; clean-clone
+       run @K4_CI@ (doc/ci_cost.md).
+   * - K5
+     - pg's next stage in five benches had its output on pg and its input floating, and pg's high
+       level read 1.028 V with vddl at 1.2 V.
+     - moderate
+     - The load's input on pg (note 1.27). Each bench that judges pg prints its levels against vddl.
+     - rows pg_drive_wake, pg_drive_enable, pg_drive_brown_out, pg_drive_vin_absent and
+       pg_drive_short, at most 20 mV, both ranges; 0.005 mV at worst.
+   * - P1
+     - At VIN 3.3 V the transient path and the amplifier's boost were released some 2 us after pg, so
+       a step soon after pg met the loop alone.
+     - serious
+     - Both thresholds are an NMOS on ss against a bias current, near 0.9 V at any VIN (note 1.28).
+     - step_pg bench, a 0.1 to 10 mA step started at pg's rise, both ranges, rows undershoot_at_pg
+       and pg_load_step_at_pg; 103.3 to 135.5 mV at VIN 1.62 to 1.98 V and 88.7 to
+       115.3 mV at 2.97 to 3.63 V.
+   * - P2
+     - The comparator's deglitch scaled with VIN, 410 ns at 3.3 V and 456 ns at 3.63 V, over the
+       350 ns of three rows.
+     - serious
+     - The deglitch capacitor swings between vss and vddl on equal charge and discharge currents
+       and is read by a thin-oxide inverter on vddl, so its delay is C vddl / 2 I in both ranges.
+     - pgcomp, pg_enable and brown_out benches in both ranges, rows pg_deglitch, pg_enable_fall and
+       brown_out_fall; deglitch 243.1 to 249.5 ns. The brown-out at slow_cold and
+       2.97 V still misses (375.6 ns, design notes, section 3.4) and stands in signoff/pending.
+   * - P5
+     - Splitting benches shortens the wall time but not the core-minutes, and a second range would
+       not fit beside the first.
+     - serious
+     - As K4, with a budget of 170 core-minutes for all of CI.
+     - as K4.

@@ -24,6 +24,7 @@ xsoftstart  vin vss ss pbias pass_en_h                           softstart
 xea         vin vss vref ss fb gate drive vout ibias amp_en_h isense  ea
 xfastpath   vin vss vout drive pbias ibias pass_en_h ss         fastpath
 xpass       vin vss vout gate drive isense pass_en_h ok          pass
+xlimit      vin vss isense ss pbias                              limit
 xdivider    vout vss fbtap pgtap trim1 trim0                     divider
 
 * ------------------------------------------------------------------------------
@@ -42,5 +43,10 @@ cwire_vout  vout   vss  120f
 cwire_fb    fb     vss  15f
 cwire_pgtap pgtap  vss  15f
 cwire_ss    ss     vss  10f
+
+* runs of about 50 um from the current limit to the amplifier's sense diode
+* and to the soft-start node
+cwire_isense_limit  isense  vss  5f
+cwire_ss_limit      ss      vss  5f
 
 .ends snap_rail_core

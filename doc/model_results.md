@@ -8,7 +8,7 @@
 
 | Corner | en to pass_en | pass_en to the tap's trip | Comparator | Hold | en to pg |
 |---|---|---|---|---|---|
-| tt | 475 ns | 708 ns | 289 ns | 203 ns | 1.6753 us |
-| slow_cold | 475 ns | 665 ns | 301 ns | 234 ns | 1.6755 us |
-| fast_hot | 475 ns | 688 ns | 283 ns | 229 ns | 1.6753 us |
+| tt | 475 ns | 721 ns | 294 ns | 235 ns | 1.7253 us |
+| slow_cold | 475 ns | 666 ns | 298 ns | 236 ns | 1.6755 us |
+| fast_hot | 475 ns | 691 ns | 286 ns | 224 ns | 1.6753 us |
 
