@@ -125,15 +125,14 @@ fb ratios of 24/47, 23.5/46.5, 23/46 and 22.5/45.5, about 1.1% of VOUT a step. O
 (trim1 high, trim0 low) is simulated by the sign-off.
 
 3.6 Current limit and output short
----------------------------------
+----------------------------------
 
-A tenth of the amplifier's sense diode current, 1/2000 of the pass current at VOUT 1.2 V, is
-compared against a reference from the pbias line. Past the knee, near 15 mA at tt where the
-copy's 7.7 uA at 10 mA meets the reference's 11.7 uA, twice the excess
-discharges the soft-start node. The amplifier then follows the lower ss, VOUT folds back, and the
-current settles where the discharge balances the soft-start source. Below the knee the limit draws
-only the copy's current, 7.7 uA at 10 mA. The 0.1 to 10 mA step of the step bench takes ss down
-by 24 mV from VIN at fast_hot (a run of the bench by hand), far above the 0.6 V where the amplifier
+A tenth of the amplifier's sense diode current, 7.7 uA at 10 mA and VOUT 1.2 V at tt, is compared
+against a reference from the pbias line that saturates at 11.7 uA. Past the knee, near 15 mA at tt,
+twice the excess discharges the soft-start node. The amplifier then follows the lower ss, VOUT folds
+back, and the current settles where the discharge balances the soft-start source. Below the knee
+the limit draws only the copy's current. The 0.1 to 10 mA step of the step bench takes ss down by
+24 mV from VIN at fast_hot (a run of the bench by hand), far above the 0.6 V where the amplifier
 would see it.
 
 In a short, VOUT's fall reaches the amplifier within a nanosecond and the gate reaches its stop
@@ -150,9 +149,9 @@ Corner      VIN      First peak    Settled       Release       pg fall       VOU
 tt          1.80     41.9          25.1          1.1966        241.6         1.1966
 slow_cold   1.62     27.4          21.0          1.1954        249.3         1.1954
 fast_hot    1.98     57.1          26.0          1.1975        237.2         1.1975
-tt          3.30     171.5       24.1       1.1987       230.0       1.1987
-slow_cold   2.97     134.6       23.5       1.1982       234.1       1.1982
-fast_hot    3.63     211.8       24.5       1.1992       228.4       1.1992
+tt          3.30     171.5         24.1          1.1987        230.0         1.1987
+slow_cold   2.97     134.6         23.5          1.1982        234.1         1.1982
+fast_hot    3.63     211.8         24.5          1.1992        228.4         1.1992
 ==========  =======  ============  ============  ============  ============  ============
 
 The settled figure is the mean VIN current over the last microsecond of the short. The pg fall is
@@ -172,44 +171,44 @@ corners tt, slow_cold (ss, VIN 1.62 V, vddl 1.08 V, -40 C) and fast_hot (ff, VIN
 layout (capacitance only) and every other block as its schematic. Rows marked model come from the
 Python model of section 5, which takes its parameters from block runs of the same corner.
 
-==========================================  =====================  ========  ========  ========  ======  =====================
-Parameter                                   Conditions             Min       Typ       Max       Unit    Source
-==========================================  =====================  ========  ========  ========  ======  =====================
-VOUT, mid code                              0 to 10 mA, VIN 1.62   1.1955              1.2033    V       dc bench
+==========================================  =====================  ========  ========  ========  ========  =====================
+Parameter                                   Conditions             Min       Typ       Max       Unit      Source
+==========================================  =====================  ========  ========  ========  ========  =====================
+VOUT, mid code                              0 to 10 mA, VIN 1.62   1.1955              1.2033    V         dc bench
                                             and 1.98 V
-VOUT, mid code                              no load                1.2014    1.2023    1.2033    V       model bench, core
-VOUT, mid code                              10 mA                  1.1955    1.1967    1.1976    V       model bench, core
-VOUT with mismatch                          10 samples at tt       1.1908              1.2054    V       dc bench
-VOUT after wake-up                          10 mA                  1.1955    1.1967    1.1976    V       wake bench
-Load regulation                             0 to 10 mA, worst      5.85      6.65      7.43      mV      model
+VOUT, mid code                              no load                1.2014    1.2023    1.2033    V         model bench, core
+VOUT, mid code                              10 mA                  1.1955    1.1967    1.1976    V         model bench, core
+VOUT with mismatch                          10 samples at tt       1.1908              1.2054    V         dc bench
+VOUT after wake-up                          10 mA                  1.1955    1.1967    1.1976    V         wake bench
+Load regulation                             0 to 10 mA, worst      5.85      6.65      7.43      mV        model
                                             VIN of 1.62 to 1.98 V
-Line regulation                             VIN 1.62 to 1.98 V,    5.02      5.40      5.50      mV/V    model
+Line regulation                             VIN 1.62 to 1.98 V,    5.02      5.40      5.50      mV/V      model
                                             worst load
-Phase margin, worse of gate and fb probes   0 and 10 mA            48.83     49.68     52.67     deg     loop bench
-Phase margin, worse of gate and fb probes   0.1 and 1 mA           49.11     52.73     56.88     deg     loop bench
-Undershoot                                  0.1 to 10 mA, 100 ns   113.6     129.1     147.7     mV      step bench
-Undershoot at pg's rise                     0.1 to 10 mA, 100 ns   103.3     119.2     135.5     mV      step_pg bench
-Release peak                                10 to 0 mA, 100 ns,    1.2849    1.2932    1.3027    V       step bench
+Phase margin, worse of gate and fb probes   0 and 10 mA            48.83     49.68     52.67     deg       loop bench
+Phase margin, worse of gate and fb probes   0.1 and 1 mA           49.11     52.73     56.88     deg       loop bench
+Undershoot                                  0.1 to 10 mA, 100 ns   113.6     129.1     147.7     mV        step bench
+Undershoot at pg's rise                     0.1 to 10 mA, 100 ns   103.3     119.2     135.5     mV        step_pg bench
+Release peak                                10 to 0 mA, 100 ns,    1.2849    1.2932    1.3027    V         step bench
                                             VIN 1.98 V
-PSRR                                        100 kHz, 10 mA         44.86     44.86     47.42     dB      psrr bench
-Quiescent current                           no load                          86.7                uA      iq bench
-Ground current                              10 mA                  1023      1054      1075      uA      iq bench
-Power-down current                          en low                                     0.058     uA      off bench (fast_hot)
-Output noise                                10 Hz to 1 MHz, 0 mA   66.4      76.1      83.6      uV rms  model
-Output noise                                10 Hz to 1 MHz, 10 mA  63.6      70.7      76.9      uV rms  model
-Output noise                                10 Hz to 1 MHz, 0 mA             72.3                uV rms  noise bench
-Output noise                                10 Hz to 1 MHz, 10 mA            67.7                uV rms  noise bench
-Output noise density                        10 kHz, 0 and 10 mA              118, 130            nV/rtHz noise bench
-Wake-up, en to pg                           10 mA, from 0 V        1.675     1.675     1.725     us      wake bench
-Wake-up, en to pg                           no load, from 0 V      1.575     1.625     1.626     us      wake bench
-Wake-up overshoot                           0 and 10 mA            0         0.14      0.14      %       wake bench
-VOUT when pg first rises                    10 mA                  1.1919    1.1944    1.1968    V       wake bench
-pg trip, falling                            4 mV/us, mid code      1.1055    1.1055    1.1064    V       pgcomp bench
-pg deglitch                                 1.2 to 1.0 V step      243.1     244.2     248.3     ns      pgcomp bench
-pg fall after VOUT stays under the trip     VOUT held low          236.5     241.2     245.9     ns      pg_enable bench
-pg rise after bad falls                     clock running          234.8     234.9     235.1     ns      seq bench
-Short current, settled                      1 ohm, after 1 us      21.0      25.1      26.0      mA      short bench
-==========================================  =====================  ========  ========  ========  ======  =====================
+PSRR                                        100 kHz, 10 mA         44.86     44.86     47.42     dB        psrr bench
+Quiescent current                           no load                          86.7                uA        iq bench
+Ground current                              10 mA                  1023      1054      1075      uA        iq bench
+Power-down current                          en low                                     0.058     uA        off bench (fast_hot)
+Output noise                                10 Hz to 1 MHz, 0 mA   66.4      76.1      83.6      uV rms    model
+Output noise                                10 Hz to 1 MHz, 10 mA  63.6      70.7      76.9      uV rms    model
+Output noise                                10 Hz to 1 MHz, 0 mA             72.3                uV rms    noise bench
+Output noise                                10 Hz to 1 MHz, 10 mA            67.7                uV rms    noise bench
+Output noise density                        10 kHz, 0 and 10 mA              118, 130            nV/rtHz   noise bench
+Wake-up, en to pg                           10 mA, from 0 V        1.675     1.675     1.725     us        wake bench
+Wake-up, en to pg                           no load, from 0 V      1.575     1.625     1.626     us        wake bench
+Wake-up overshoot                           0 and 10 mA            0         0.14      0.14      %         wake bench
+VOUT when pg first rises                    10 mA                  1.1919    1.1944    1.1968    V         wake bench
+pg trip, falling                            4 mV/us, mid code      1.1055    1.1055    1.1064    V         pgcomp bench
+pg deglitch                                 1.2 to 1.0 V step      243.1     244.2     248.3     ns        pgcomp bench
+pg fall after VOUT stays under the trip     VOUT held low          236.5     241.2     245.9     ns        pg_enable bench
+pg rise after bad falls                     clock running          234.8     234.9     235.1     ns        seq bench
+Short current, settled                      1 ohm, after 1 us      21.0      25.1      26.0      mA        short bench
+==========================================  =====================  ========  ========  ========  ========  =====================
 
 The two VOUT rows marked model bench, core are the whole core's settled transient inside the model
 bench at the corner's own VIN. The ground current at 10 mA is the iq bench at 10 mA less the load,
@@ -275,7 +274,7 @@ detector's reference, printed for reference and held to no row.
 Devices                       Gate-source   Gate-drain    Drain-source
                               (V)           (V)           (V)
 ============================  ============  ============  ============
-Thick oxide, sg13_hv          8.12        7.09        8.12
+Thick oxide, sg13_hv          8.12          7.09          8.12
 Held to                       3.3           3.3           5.3
 Thin oxide, sg13_lv           1.43          1.43          1.63        
 ============================  ============  ============  ============
@@ -374,11 +373,11 @@ Corner      en to        pass_en to  Comparator   Model,
             pass_en      tap trip                 wake bench
 ==========  ===========  ==========  ===========  ==========
 tt          475 ns       721 ns      294 ns       1.725 us,
-                                                 1.675 us
+                                                  1.675 us
 slow_cold   475 ns       666 ns      298 ns       1.676 us,
-                                                 1.676 us
+                                                  1.676 us
 fast_hot    475 ns       691 ns      286 ns       1.675 us,
-                                                 1.725 us
+                                                  1.725 us
 ==========  ===========  ==========  ===========  ==========
 
 6. Sequencer
@@ -469,9 +468,9 @@ signoff/snap_rail_3v3.toml      the specification's rows restated at VIN 2.97 to
 signoff/ea.toml                 the error amplifier's DRC, LVS and open-loop gain on its layout
 ==============================  =====================================================================
 
-signoff/pending lists every row that is not met, with its reason, and CI prints it. CI stays
-within a budget of 170 core-minutes, the user and system time that .ci/run prints at its end. The
-cost of each bench is in doc/ci_cost.md. The planted faults below are each applied to a copy by the
+signoff/pending lists every row that is not met, with its reason, and CI prints it. CI has a budget
+of 170 core-minutes, the user and system time that .ci/run prints at its end. Its last clean-clone
+run took 173.0, over the budget. The cost of each bench is in doc/ci_cost.md. The planted faults below are each applied to a copy by the
 sign-off and must turn a passing row into a failing one.
 
 ==========================================  =======================================  ================

@@ -54,7 +54,7 @@ more gmin steps. Each option set was kept only where a full sign-off run converg
 and sample.
 
 1.6 vddlok never turned on at VIN 1.98 V with vddl 1.08 V
-----------------------------------------------------------
+---------------------------------------------------------
 
 The rising trip sat at or above 1.08 V at every process corner. The pull-down was shortened from 100
 to 60 um and the hysteresis copy halved, which puts the trip at 0.75 to 0.99 V over the crossings.
@@ -153,7 +153,7 @@ and each run also powers the circuit up from 0 V and prints the shift of its ope
 the settled state (rows loop_operating_point and psrr_operating_point).
 
 1.18 Wake and dc runs stopped with a time step too small
----------------------------------
+--------------------------------------------------------
 
 With the transient path in, the wake run at fast_hot and no load stopped 1.44 us in with a time step
 too small at vref, and the dc bench at slow_cold stopped the same way during its power-up. The
@@ -247,7 +247,7 @@ and each bench that judges pg prints pg's settled high level under vddl and low 
 (rows pg_drive_wake, pg_drive_enable, pg_drive_brown_out, pg_drive_vin_absent and pg_drive_short). The wake bench at slow_cold now gives pg at 1.0800 V with vddl at 1.08 V.
 
 1.28 Transient path and boost released after pg at VIN 3.3 V
--------------------------------------------------------------
+------------------------------------------------------------
 
 The transient path's enable and the amplifier's soft-start boost each came from an inverter on ss,
 with trips that scale with VIN (about VIN - abs(Vtp) for the path). At VIN 3.3 V ss reaches the
@@ -271,7 +271,7 @@ against 40 s), since its 2 ns step sets its cost, and keeps 1e-4. .ci/run prints
 time and each bench's core-minutes.
 
 1.30 vddl read as absent at VIN 3.3 V
-------------------------------------
+-------------------------------------
 
 The first vddl detector sensed vddl with a PMOS whose source sat on VIN, so its trip moved with
 VIN. At 3.3 V it read vddl as absent and held every level shifter off, and nothing woke. Four
@@ -311,7 +311,7 @@ the end of each bench gives the sources their ramps by alter. The loop bench at 
 then found the point with a shift of 0.003 mV against the settled transient.
 
 1.33 No current limit in a short
--------------------------------
+--------------------------------
 
 After a wake at 10 mA, a 1 ohm short drew 27, 41 and 57 mA from VIN at slow_cold, tt and fast_hot,
 for as long as it lasted. The second stage pulled the gate to its stop, and nothing bounded the pass
@@ -464,3 +464,12 @@ time allowed. The comparator's OTA runs on VIN, which is at 1.2 V and still fall
 collapses, and the deglitch on vddl adds about 250 ns. The macro without the current limit gave
 376.6 ns (``signoff sim`` of the brown-out bench on the circuit before the limit). The first range's
 VIN falls at 0.68 V/us and meets the row with 298.8 ns. No fix has been tried yet.
+
+3.5 CI over its core-time budget
+--------------------------------
+
+The clean-clone CI run of the macro with the high range and the current limit took 173.0
+core-minutes against the budget of 170 (doc/ci_cost.md). pg_enable's 42 runs over both ranges take
+49.2 core-minutes, and the brown-out, wake, power-up and short benches 13 to 21 each over both. The
+dc bench now runs at a 5 ns step, which saved about 8 core-minutes. No further cut has been tried, and the
+whole-macro benches were not shortened, since each covers a case of its rows.

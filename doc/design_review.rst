@@ -226,7 +226,8 @@ named.
      - pg_enable's levels run apart, the whole-macro benches at a relative tolerance of 1e-3
        (note 1.29), and the high range holds only the benches whose figures move with VIN.
      - .ci/run prints its user and system time and writes each bench's core-minutes; clean-clone
-       run @K4_CI@ (doc/ci_cost.md).
+       run of 173.0 core-minutes and 27.5 minutes on 8 cores, 3.0 core-minutes over the budget, which
+       stays open (doc/ci_cost.md).
    * - K5
      - pg's next stage in five benches had its output on pg and its input floating, and pg's high
        level read 1.028 V with vddl at 1.2 V.

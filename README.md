@@ -123,9 +123,9 @@ configuration, signoff/ea.toml, passes DRC and LVS on the drawn layout and holds
 row at every corner. doc/datasheet.rst is the macro's datasheet, with the model's error budget, noise
 and wake-up and every curve.
 
-CI stays within 170 core-minutes, the user and system time that .ci/run prints at its end. Its last
-run on a clean clone took @CI_CORE@ core-minutes and @CI_WALL@ minutes on 8 cores. doc/ci_cost.md gives
-each bench's runs and core-minutes.
+CI has a budget of 170 core-minutes, the user and system time that .ci/run prints at its end. Its
+last run on a clean clone took 173.0 core-minutes and 27.5 minutes on 8 cores, 3.0 core-minutes over
+the budget, which stays open. doc/ci_cost.md gives each bench's runs and core-minutes.
 
 ![Load step at tt](doc/step_tt.png)
 
