@@ -73,7 +73,7 @@ cbad       bad   0  5f
 .nodeset v(xcore.ok)={vdd - 0.2} v(xcore.bias_en_h)={vdd - 0.2} v(xcore.amp_en_h)={vdd - 0.2}
 .nodeset v(xcore.pass_en_h)={vdd - 0.2} v(xcore.pg_en_h)={vdd - 0.2} v(xcore.ss)={vdd - 0.2}
 .nodeset v(xcore.xvddlok.sense)=0
-.nodeset v(xcore.xlimit.lim)={vdd - 0.05} v(xcore.xlimit.ndiode)=0
+.nodeset v(xcore.xlimit.ndiode)=0
 
 .control
 set num_threads=1
