@@ -366,6 +366,23 @@ fall pulled the limit's sink gate 70 mV under vss. The gate line carries its est
 wire, and the run completes. The last stop depends on the numerics more than on the circuit: a sink
 of half the width ran through as well.
 
+1.38 A wake after a loaded power-down overshot to 1.58 V
+--------------------------------------------------------
+
+A wake at 10 mA, a power-down with the load still drawn and a second wake 0.4 us later took VOUT
+to 1.578 V at tt before pass_en rose, 31.2% over its final level. pg then rose at 1.152 V and stood
+193 ns over a VOUT under the trip. slow_cold and fast_hot gave 1.497 and 1.450 V, 1 mA in the
+second wake gave 1.521 V at tt, and VIN 3.3 V gave 1.363 V (wake_again bench by ``signoff sim`` on
+the circuit before the fix, amplifier extracted). While amp_en was low, d1 and the split nodes had
+no DC path. VOUT's collapse dragged xa and d1 under vss through Cco, and the pass gate's rise to VIN
+lifted xb through Ccg. At the next amp_en the load mirror was cut off, o1 rose unopposed, and the
+second stage pulled the gate down before pass_en. Three 1 by 0.45 um switches on amp_en_b now hold
+d1, xa and xb at vss while the amplifier is off, so every wake starts from the same state. They
+stand in the amplifier's NMOS row and reach the loads on Metal2. The second wake now rises at most
+17 mV before pass_en and overshoots by at most 0.12% in both ranges. In trial runs on the schematic,
+xb held alone still let VOUT jump by 0.18 V before pass_en, and xa and xb held without d1 raised pg
+200 ns earlier at slow_cold with VOUT at 1.176 V.
+
 2. Stretch rows not met
 =======================
 

@@ -258,3 +258,25 @@ named.
      - serious
      - As K4, with a budget of 170 core-minutes for all of CI.
      - as K4.
+
+4. Review of the landed macro
+=============================
+
+The landed macro was run through a wake after a power-down under load, which no bench had covered.
+W1 was measured in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - W1
+     - A wake 0.4 us after a power-down at 10 mA overshot to 1.58 V, as d1 and the split nodes
+       floated.
+     - serious
+     - Switches hold d1, xa and xb at vss while off (note 1.38).
+     - wake_again bench, both ranges, four rows.

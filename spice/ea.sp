@@ -14,6 +14,14 @@ Xinv_p    amp_en_b amp_en   vin   vin  sg13_hv_pmos w=2u    l=0.40u ng=1 as=0.60
 Xpb_off   pb       amp_en   vin   vin  sg13_hv_pmos w=1u    l=0.40u ng=1 as=0.30p  ad=0.30p  ps=2.6u    pd=2.6u
 Xo1_off   o1       amp_en_b vss   vss  sg13_hv_nmos w=1u    l=0.45u ng=1 as=0.30p  ad=0.30p  ps=2.6u    pd=2.6u
 
+* Holds d1 and both split nodes at vss while the amplifier is off. Without
+* them a collapse of VOUT under load drags xa and d1 under vss through Cco,
+* the gate's rise lifts xb through Ccg, and the next wake starts with the
+* load mirror cut off, which pulls the gate down before pass_en.
+Xd1_off   d1       amp_en_b vss   vss  sg13_hv_nmos w=1u    l=0.45u ng=1 as=0.30p  ad=0.30p  ps=2.6u    pd=2.6u
+Xxa_off   xa       amp_en_b vss   vss  sg13_hv_nmos w=1u    l=0.45u ng=1 as=0.30p  ad=0.30p  ps=2.6u    pd=2.6u
+Xxb_off   xb       amp_en_b vss   vss  sg13_hv_nmos w=1u    l=0.45u ng=1 as=0.30p  ad=0.30p  ps=2.6u    pd=2.6u
+
 * ------------------------------------------------------------------------------
 * Local bias line with load-adaptive share
 * ------------------------------------------------------------------------------

@@ -561,6 +561,7 @@ class Plan:
     capacitors: dict    # split node: device
     rows: list
     nets: dict
+    split: list         # core nets that a row's device also holds
 
 
 def plan_amplifier(devices, ground, supply):
@@ -642,8 +643,12 @@ def plan_amplifier(devices, ground, supply):
 
     rows = [Row("p", tail, [pair], up=frozenset({tail}), bottom_taps=False),
             Row("p", supply, centred(pmos)), Row("n", ground, centred(nmos))]
+
+    # d1 and the split nodes reach a row only through their hold switches
+    held = {net for strip in nmos + pmos for net in strip.stripes}
+    split = [nets[name] for name in ("d1", "xa", "xb") if nets[name] in held]
     return Plan(loads, device_strip(stage, "n"), device_strip(driver, "p"), device_strip(clamp, "n"),
-                capacitors, [row for row in rows if row.strips], nets)
+                capacitors, [row for row in rows if row.strips], nets, split)
 
 
 # ------------------------------------------------------------------------------
@@ -744,6 +749,17 @@ def draw_core(canvas, kit, plan, pair_pins):
             canvas.square(VIA1, x, split_y[net], VIA)
         else:
             raise LayoutError(f"the loads have a stripe on {net}, which the core does not wire")
+
+    # Links for the hold switches in the rows: Metal2 from the left, level
+    # with each split node's strap, and for d1 halfway up its outer stripe.
+    link_y = {d1: top // 2 // 5 * 5, **split_y}
+    for net in plan.split:
+        x = min(x for stripe_net, x in loads.stripes if stripe_net == net)
+        if net == d1:
+            canvas.box(METAL1, x - 145, link_y[net] - 145, x + 145, link_y[net] + 145)
+            canvas.square(VIA1, x, link_y[net], VIA)
+        links[net].append((x, link_y[net]))
+
     # o1 stripes joined under the tap
     if len(risers) > 1:
         for x in risers:
@@ -947,7 +963,7 @@ def draw(netlist, top):
     for port in ports:
         if port not in seen and port not in labelled:
             raise LayoutError(f"the port {port} reaches no device")
-    reaching = [plan.nets["clamp_gate"], plan.nets["ground"], plan.nets["supply"]]
+    reaching = [plan.nets["clamp_gate"], plan.nets["ground"], plan.nets["supply"]] + plan.split
     for net in reaching:
         if net not in seen:
             raise LayoutError(f"{net} reaches the second stage but no row")
