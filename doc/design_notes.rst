@@ -383,6 +383,19 @@ stand in the amplifier's NMOS row and reach the loads on Metal2. The second wake
 xb held alone still let VOUT jump by 0.18 V before pass_en, and xa and xb held without d1 raised pg
 200 ns earlier at slow_cold with VOUT at 1.176 V.
 
+1.39 Runs stopped at the core's logic edges
+-------------------------------------------
+
+With the hold switches and their wiring drawn, four whole-macro runs of the first clean-clone CI run
+of the fix stopped with a time step too small: the brown-out at tt and VIN 1.8 V, and at VIN 2.97
+to 3.63 V the step at pg's rise and pg_enable at 0.6 V at slow_cold and the brown-out at fast_hot.
+ngspice names the first node of the deck that fails to converge, vref or clk, and not the cause.
+The last accepted steps showed bad, or a level shifter's output, crossing most of its swing in one
+1 ns step. Those nets carried only their devices' few fF, whose charge lies under ngspice's charge
+tolerance of 10 fC, so their edges escaped the step control. bad and the four shifted enables now
+carry 20 fF each for their runs of about 200 um across the core. The four runs, and two that
+stopped in a trial with a wire estimate on vref alone, go through (``signoff sim`` of each).
+
 2. Stretch rows not met
 =======================
 

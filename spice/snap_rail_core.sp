@@ -44,6 +44,14 @@ cwire_fb    fb     vss  15f
 cwire_pgtap pgtap  vss  15f
 cwire_ss    ss     vss  10f
 
+* runs of about 200 um from the comparator to the core's edge for the
+* sequencer, and from each level shifter to the blocks it enables
+cwire_bad       bad        vss  20f
+cwire_bias_en   bias_en_h  vss  20f
+cwire_amp_en    amp_en_h   vss  20f
+cwire_pass_en   pass_en_h  vss  20f
+cwire_pg_en     pg_en_h    vss  20f
+
 * runs of about 50 um from the current limit to the amplifier's sense diode
 * and to the soft-start node
 cwire_isense_limit  isense  vss  5f
