@@ -93,17 +93,25 @@ absent every VIN-domain node reads 0, which the comparator's output reads as bad
 --------------
 
 en low clears every flop of the sequencer asynchronously and all enables fall together. The pass
-gate is pulled to VIN within 14.5 ns at 10 mA, and the macro then draws at most 0.058 uA from VIN
-at 1.98 V and 0.073 uA at 3.63 V (fast_hot).
+gate is pulled to VIN within 23.9 ns at 10 mA, and the macro then draws at most 0.060 uA from VIN
+at 1.98 V and 0.074 uA at 3.63 V (fast_hot).
+
+While the amplifier is off, its load mirror's gate d1 and both split nodes are held at vss, so a
+wake that follows a power-down under load starts from the same state as the first. The wake_again
+bench wakes at 10 mA, drops en for 0.4 us with the load still drawn, draws 0 or 1 mA from 100 ns
+into the power-down and wakes again. In either range VOUT rises by at most 17.1 mV before pass_en,
+overshoots by at most 0.12% and meets pg in 1.325 to 1.676 us, and pg never stands high over a VOUT
+under the trip. The run at tt, VIN 1.8 V and 1 mA reads 1.404 us, from a simulator pulse on pg
+(design notes, note 1.40).
 
 3.4 Power-up sequencing
 -----------------------
 
 VIN and vddl may come up in either order. While vddl is absent, the vddl detector on VIN holds
-every level shifter off, the pass gate at VIN and VOUT at vss. VOUT stays under 8.7 mV on a VIN ramp
-of 1 or 100 us to 1.62 to 1.98 V, and under 11.6 mV on a ramp to 2.97 to 3.63 V. The last run at the
-process crossings gave 10.3 mV, but it predates the vddl detector, the level shifters and the
-current limit as built. After vddl returns the detector needs time before it accepts an enable, and
+every level shifter off, the pass gate at VIN and VOUT at vss. VOUT stays under 8.5 mV on a VIN ramp
+of 1 or 100 us to 1.62 to 1.98 V, and under 11.3 mV on a ramp to 2.97 to 3.63 V. The last run at the
+process crossings gave 10.3 mV, but it predates the vddl detector, the level shifters, the
+current limit and the amplifier's hold switches as built. After vddl returns the detector needs time before it accepts an enable, and
 en must not rise before then. The delay from the start of a 1 us
 vddl ramp to the detector's output is given below (vddl_detector bench of
 signoff/datasheet/datasheet.toml, schematic).
@@ -146,12 +154,12 @@ extracted).
 Corner      VIN      First peak    Settled       Release       pg fall       VOUT 2 us
             (V)      (mA)          (mA)          peak (V)      (ns)          after (V)
 ==========  =======  ============  ============  ============  ============  ============
-tt          1.80     41.9          25.1          1.1966        241.6         1.1966
-slow_cold   1.62     27.4          21.0          1.1954        249.3         1.1954
-fast_hot    1.98     57.1          26.0          1.1975        237.2         1.1975
-tt          3.30     171.5         24.1          1.1987        230.0         1.1987
-slow_cold   2.97     134.6         23.5          1.1982        234.1         1.1982
-fast_hot    3.63     211.8         24.5          1.1992        228.4         1.1992
+tt          1.80     41.9          25.1          1.1966        243.9         1.1966
+slow_cold   1.62     27.4          21.0          1.1954        251.4         1.1954
+fast_hot    1.98     57.1          26.0          1.1976        238.6         1.1975
+tt          3.30     171.5         24.1          1.1987        232.0         1.1987
+slow_cold   2.97     134.6         23.5          1.1982        236.1         1.1982
+fast_hot    3.63     211.8         24.5          1.1991        229.7         1.1991
 ==========  =======  ============  ============  ============  ============  ============
 
 The settled figure is the mean VIN current over the last microsecond of the short. The pg fall is
@@ -178,34 +186,37 @@ VOUT, mid code                              0 to 10 mA, VIN 1.62   1.1955       
                                             and 1.98 V
 VOUT, mid code                              no load                1.2014    1.2023    1.2033    V         model bench, core
 VOUT, mid code                              10 mA                  1.1955    1.1967    1.1976    V         model bench, core
-VOUT with mismatch                          10 samples at tt       1.1908              1.2054    V         dc bench
+VOUT with mismatch                          10 samples at tt       1.1941              1.2055    V         dc bench
 VOUT after wake-up                          10 mA                  1.1955    1.1967    1.1976    V         wake bench
 Load regulation                             0 to 10 mA, worst      5.85      6.65      7.43      mV        model
                                             VIN of 1.62 to 1.98 V
 Line regulation                             VIN 1.62 to 1.98 V,    5.02      5.40      5.50      mV/V      model
                                             worst load
-Phase margin, worse of gate and fb probes   0 and 10 mA            48.83     49.68     52.67     deg       loop bench
-Phase margin, worse of gate and fb probes   0.1 and 1 mA           49.11     52.73     56.88     deg       loop bench
-Undershoot                                  0.1 to 10 mA, 100 ns   113.6     129.1     147.7     mV        step bench
-Undershoot at pg's rise                     0.1 to 10 mA, 100 ns   103.3     119.2     135.5     mV        step_pg bench
+Phase margin, worse of gate and fb probes   0 and 10 mA            48.85     49.64     52.59     deg       loop bench
+Phase margin, worse of gate and fb probes   0.1 and 1 mA           49.00     52.56     56.68     deg       loop bench
+Undershoot                                  0.1 to 10 mA, 100 ns   114.1     129.7     148.4     mV        step bench
+Undershoot at pg's rise                     0.1 to 10 mA, 100 ns   99.6      119.7     136.2     mV        step_pg bench
 Release peak                                10 to 0 mA, 100 ns,    1.2849    1.2932    1.3027    V         step bench
                                             VIN 1.98 V
 PSRR                                        100 kHz, 10 mA         44.86     44.86     47.42     dB        psrr bench
 Quiescent current                           no load                          86.7                uA        iq bench
 Ground current                              10 mA                  1023      1054      1075      uA        iq bench
-Power-down current                          en low                                     0.058     uA        off bench (fast_hot)
+Power-down current                          en low                                     0.060     uA        off bench (fast_hot)
 Output noise                                10 Hz to 1 MHz, 0 mA   66.4      76.1      83.6      uV rms    model
 Output noise                                10 Hz to 1 MHz, 10 mA  63.6      70.7      76.9      uV rms    model
 Output noise                                10 Hz to 1 MHz, 0 mA             72.3                uV rms    noise bench
 Output noise                                10 Hz to 1 MHz, 10 mA            67.7                uV rms    noise bench
 Output noise density                        10 kHz, 0 and 10 mA              118, 130            nV/rtHz   noise bench
-Wake-up, en to pg                           10 mA, from 0 V        1.675     1.675     1.725     us        wake bench
+Wake-up, en to pg                           10 mA, from 0 V        1.676     1.725     1.725     us        wake bench
 Wake-up, en to pg                           no load, from 0 V      1.575     1.625     1.626     us        wake bench
 Wake-up overshoot                           0 and 10 mA            0         0.14      0.14      %         wake bench
-VOUT when pg first rises                    10 mA                  1.1919    1.1944    1.1968    V         wake bench
+Wake-up after a power-down, en to pg        0 and 1 mA, 0.4 us     1.404     1.625     1.676     us        wake_again bench
+                                            off at 10 mA
+Overshoot after a power-down                0 and 1 mA             0.003     0.10      0.12      %         wake_again bench
+VOUT when pg first rises                    10 mA                  1.1919    1.1951    1.1968    V         wake bench
 pg trip, falling                            4 mV/us, mid code      1.1055    1.1055    1.1064    V         pgcomp bench
 pg deglitch                                 1.2 to 1.0 V step      243.1     244.2     248.3     ns        pgcomp bench
-pg fall after VOUT stays under the trip     VOUT held low          236.5     241.2     245.9     ns        pg_enable bench
+pg fall after VOUT stays under the trip     VOUT held low          237.7     243.2     248.3     ns        pg_enable bench
 pg rise after bad falls                     clock running          234.8     234.9     235.1     ns        seq bench
 Short current, settled                      1 ohm, after 1 us      21.0      25.1      26.0      mA        short bench
 ==========================================  =====================  ========  ========  ========  ========  =====================
@@ -230,26 +241,29 @@ Parameter                                   Conditions             Min       Typ
 ==========================================  =====================  ========  ========  ========  ======  =====================
 VOUT, mid code                              0 to 10 mA, VIN 2.97   1.1984              1.2038    V       dc bench
                                             and 3.63 V
-Phase margin, worse of gate and fb probes   0 and 10 mA            44.21     46.85     50.13     deg     loop bench
-Phase margin, worse of gate and fb probes   0.1 and 1 mA           48.06     51.62     55.12     deg     loop bench
-Undershoot                                  0.1 to 10 mA, 100 ns   104.1     121.8     136.3     mV      step bench
-Undershoot at pg's rise                     0.1 to 10 mA, 100 ns   88.7      102.1     115.3     mV      step_pg bench
+Phase margin, worse of gate and fb probes   0 and 10 mA            44.12     46.77     50.04     deg     loop bench
+Phase margin, worse of gate and fb probes   0.1 and 1 mA           47.89     51.45     54.93     deg     loop bench
+Undershoot                                  0.1 to 10 mA, 100 ns   104.7     122.3     137.0     mV      step bench
+Undershoot at pg's rise                     0.1 to 10 mA, 100 ns   89.4      102.5     120.1     mV      step_pg bench
 Release peak                                10 to 0 mA, 100 ns,    1.2804    1.2888    1.2971    V       step bench
                                             VIN 3.63 V
-PSRR                                        100 kHz, 10 mA         47.78     47.78     47.99     dB      psrr bench
+PSRR                                        100 kHz, 10 mA         47.81     47.81     48.02     dB      psrr bench
 Quiescent current                           no load                          89.3                uA      iq bench
 Ground current                              10 mA                  1055      1055      1061      uA      iq bench
-Power-down current                          en low, VIN 3.63 V                         0.073     uA      off bench (fast_hot)
-Wake-up, en to pg                           10 mA, from 0 V        1.525     1.575     1.576     us      wake bench
+Power-down current                          en low, VIN 3.63 V                         0.074     uA      off bench (fast_hot)
+Wake-up, en to pg                           10 mA, from 0 V        1.525     1.575     1.575     us      wake bench
 Wake-up, en to pg                           no load, from 0 V      1.325     1.375     1.426     us      wake bench
-Wake-up overshoot                           0 and 10 mA            0         0.06      0.10      %       wake bench
-VOUT when pg first rises                    10 mA                  1.1960    1.1975    1.1985    V       wake bench
+Wake-up overshoot                           0 and 10 mA            0         0.05      0.10      %       wake bench
+Wake-up after a power-down, en to pg        0 and 1 mA, 0.4 us     1.325     1.425     1.476     us      wake_again bench
+                                            off at 10 mA
+Overshoot after a power-down                0 and 1 mA             0.0001    0.02      0.08      %       wake_again bench
+VOUT when pg first rises                    10 mA                  1.1948    1.1974    1.1985    V       wake bench
 pg trip, falling                            4 mV/us, mid code      1.1052    1.1055    1.1059    V       pgcomp bench
 pg deglitch                                 1.2 to 1.0 V step      247.8     247.8     249.5     ns      pgcomp bench
-pg fall after VOUT stays under the trip     VOUT held low          229.2     232.2     235.5     ns      pg_enable bench
-pg fall in a brown-out                      VIN to 0.6 V, 10 mA    263.5     321.3     375.6     ns      brown_out bench
-Gate off after the enables fall             10 mA                  5.3       6.1       7.5       ns      off bench
-VOUT peak, VIN ramped with vddl absent      1 and 100 us ramps     7.8       9.9       11.6      mV      power_up bench
+pg fall after VOUT stays under the trip     VOUT held low          231.2     234.2     236.6     ns      pg_enable bench
+pg fall in a brown-out                      VIN to 0.6 V, 10 mA    265.2     324.1     379.1     ns      brown_out bench
+Gate off after the enables fall             10 mA                  7.6       10.0      13.2      ns      off bench
+VOUT peak, VIN ramped with vddl absent      1 and 100 us ramps     7.6       9.7       11.3      mV      power_up bench
 Short current, settled                      1 ohm, after 1 us      23.5      24.1      24.5      mA      short bench
 ==========================================  =====================  ========  ========  ========  ======  =====================
 
@@ -274,7 +288,7 @@ detector's reference, printed for reference and held to no row.
 Devices                       Gate-source   Gate-drain    Drain-source
                               (V)           (V)           (V)
 ============================  ============  ============  ============
-Thick oxide, sg13_hv          8.12          7.09          8.12
+Thick oxide, sg13_hv          8.17          7.11          8.17
 Held to                       3.3           3.3           5.3
 Thin oxide, sg13_lv           1.43          1.43          1.63        
 ============================  ============  ============  ============
@@ -449,7 +463,7 @@ Each curve is made by ``make datasheet``, which runs the target named under it.
 
 .. figure:: ea_layout.png
 
-   Error amplifier layout, 10,800 um2 (make ea-layout).
+   Error amplifier layout, 11,990 um2 (make ea-layout).
 
 8. Verification
 ===============
@@ -470,7 +484,8 @@ signoff/ea.toml                 the error amplifier's DRC, LVS and open-loop gai
 
 signoff/pending lists every row that is not met, with its reason, and CI prints it. CI has a budget
 of 170 core-minutes, the user and system time that .ci/run prints at its end. Its last clean-clone
-run took 173.0, over the budget. The cost of each bench is in doc/ci_cost.md. The planted faults below are each applied to a copy by the
+run took 348.6, over the budget, on a machine about 1.6 times slower than for the run of 173.0
+before it. The cost of each bench is in doc/ci_cost.md. The planted faults below are each applied to a copy by the
 sign-off and must turn a passing row into a failing one.
 
 ==========================================  =======================================  ================
@@ -485,8 +500,8 @@ tests/faults/logic_short_hold               pg's hold counts one edge too few   
 Two runs stay outside CI. ``make crossings`` runs the whole circuit at the process crossings (sf
 and fs at -40 and 85 C, VIN 1.98 V with vddl 1.08 V and VIN 1.62 V with vddl 1.32 V) and writes
 doc/crossings_table.md. ``make midrange`` runs the wake, loop and step benches at VIN 2.5 V, between
-the two ranges, at the three process corners and writes doc/midrange_table.md. Its last run met the
-wake and step rows, its loop bench's operating point failed at tt with no load, and the other loop
+the two ranges, at the three process corners and writes doc/midrange_table.md. Its last run, before
+the amplifier's hold switches, met the wake and step rows, its loop bench's operating point failed at tt with no load, and the other loop
 runs gave 44.70 deg at worst, at slow_cold and 10 mA, under the 45 deg row. The trim codes other
 than the mid code, the noise of the bias current and the reference's own source, and the mismatch on
 the model are not run.

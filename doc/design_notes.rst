@@ -396,6 +396,18 @@ tolerance of 10 fC, so their edges escaped the step control. bad and the four sh
 carry 20 fF each for their runs of about 200 um across the core. The four runs, and two that
 stopped in a trial with a wire estimate on vref alone, go through (``signoff sim`` of each).
 
+1.40 A pg pulse from the simulator's charge tolerance
+-----------------------------------------------------
+
+In the sign-off's second wake at tt and 1 mA, pg rose for 20 ns as bad fell, 1.404 us after en, and
+again five clock edges later. bad fell 4 ns after a falling clock edge, and the last good flop's
+output went high as its reset was released, although its input was low and its slave latch held.
+The same deck with the charge tolerance at 1e-16 C in place of ngspice's 1e-14 C gives one rise of
+pg, 1.625 us after en, with VOUT at 1.1986 V (the sign-off's deck of that run in ngspice with the
+one option changed). The pulse comes from the simulator's step control, not from the circuit. The
+tighter tolerance doubles the time of a whole-macro run, so the sign-off keeps the default and its
+figure of 1.404 us, which still meets the row.
+
 2. Stretch rows not met
 =======================
 
@@ -457,9 +469,10 @@ layout of the amplifier.
 3.2 Phase margin at VIN 2.97 V
 ------------------------------
 
-At slow_cold, VIN 2.97 V and 10 mA the gate probe gives 44.21 deg, against 45 deg. The gate probe's
+At slow_cold, VIN 2.97 V and 10 mA the gate probe gives 44.12 deg, against 45 deg. The gate probe's
 inner loop crosses higher at the high range, where the pass device has more gate drive. The attempts
-ran on the loop bench before the current limit was added, which moved the margin by 0.01 deg.
+ran on the loop bench before the current limit was added, which moved the margin by 0.01 deg, and
+before the hold switches and wire estimates of notes 1.38 and 1.39, which moved it by 0.09 deg.
 
 1. A 1 pF cap from the gate to VIN: 39.26 deg.
 2. A 2 pF cap from the gate to VIN: 37.09 deg.
@@ -467,7 +480,7 @@ ran on the loop bench before the current limit was added, which moved the margin
    but the fb probe at no load fell to 48.78, 47.53, 45.70 and 42.58 deg, and at 1.2 pF the first
    range's worst margin fell from 48.85 to 45.00 deg.
 
-The best figure is 44.21 deg with the circuit as built. The gate probe's crossing sits where the
+The best figure is 44.12 deg with the circuit as built. The gate probe's crossing sits where the
 gate pole and the split-node poles lie (section 2.2), and a change there is a change of the drawn
 amplifier.
 
@@ -477,7 +490,7 @@ amplifier.
 The kit's process specification (SG13G2 Process Specification, sections 2.4 and 2.5) rates the
 thick-oxide devices at 3.3 V gate to source, which the rows hold for the gate against either end of
 the channel, and gives a drain breakdown of at least 5.3 V. The stress bench at fast_hot and 3.63 V
-gives 8.12 V gate to source, 7.09 V gate to drain and 8.12 V drain to source, all three at the vddl
+gives 8.17 V gate to source, 7.11 V gate to drain and 8.17 V drain to source, all three at the vddl
 detector's hysteresis node (note 1.36). Without that node the largest figures were 4.13, 4.18 and
 4.43 V (the run of note 1.36 with the cap in), in the level shifters, the transient path and the
 amplifier, whose gates swing from vss to VIN. A local rail of at most 3.3 V for the VIN-domain logic
@@ -489,17 +502,22 @@ tolerance of 1e-4, as at 1e-3 it stopped in the short on a timestep too small.
 
 The brown-out bench takes VIN from the corner's supply to 0.6 V in 1.5 us and back. At slow_cold
 and 2.97 V, VOUT collapses as VIN passes about 1.3 V, falling at 1.58 V/us, and pg falls
-375.6 ns after VOUT passes under the trip, over the 350 ns of the row, and so stands high past the
+379.1 ns after VOUT passes under the trip, over the 350 ns of the row, and so stands high past the
 time allowed. The comparator's OTA runs on VIN, which is at 1.2 V and still falling when VOUT
 collapses, and the deglitch on vddl adds about 250 ns. The macro without the current limit gave
 376.6 ns (``signoff sim`` of the brown-out bench on the circuit before the limit). The first range's
-VIN falls at 0.68 V/us and meets the row with 298.8 ns. No fix has been tried yet.
+VIN falls at 0.68 V/us and meets the row with 300.9 ns. No fix has been tried yet.
 
 3.5 CI over its core-time budget
 --------------------------------
 
 The clean-clone CI run of the macro with the high range and the current limit took 173.0
-core-minutes against the budget of 170 (doc/ci_cost.md). pg_enable's 42 runs over both ranges take
-49.2 core-minutes, and the brown-out, wake, power-up and short benches 13 to 21 each over both. The
-dc bench now runs at a 5 ns step, which saved about 8 core-minutes. No further cut has been tried, and the
-whole-macro benches were not shortened, since each covers a case of its rows.
+core-minutes against the budget of 170. The run with the hold switches and the wake_again bench took
+348.6 core-minutes and 54.5 minutes on 8 cores (doc/ci_cost.md). The machine was slower for it. The
+wake bench at tt took 237 and 263 s of CPU for its two runs on the previous commit and 240 s on this
+one within the same hour, against about 150 s in the earlier run, and benches the change does not
+touch, such as pgcomp and seq, took 1.3 to 1.7 times their earlier core-minutes. The wake_again bench
+takes 38.2 of the 348.6 core-minutes, 11%. pg_enable's 42 runs over both ranges take 83.9
+core-minutes, and the brown-out, wake, wake_again, power-up and short benches 23 to 38 each over
+both. The dc bench runs at a 5 ns step, which saved about 8 core-minutes. No further cut has been
+tried, and the whole-macro benches were not shortened, since each covers a case of its rows.

@@ -47,7 +47,7 @@ schematics, unless another run is named.
      - moderate
      - Linear ramp of 2 uA into 1.67 pF through a third input device, a 0.25 V kick at pass_en,
        and a 10 uA boost of the bias line until the ramp passes about 0.9 V.
-     - wake bench at every corner (wake_time 1.676 us, overshoot 0 %), and at the eight crossings
+     - wake bench at every corner (wake_time 1.725 us, overshoot 0 %), and at the eight crossings
        by make crossings (doc/crossings_table.md).
    * - R5
      - VIN rises before vddl and a level shifter settles with the pull-up off.
@@ -55,7 +55,7 @@ schematics, unless another run is named.
      - vddlok forces every level shifter off while vddl is under about 0.86 V, and a hold device
        in the pass block keeps VOUT at vss meanwhile.
      - power_up bench (whole macro, VIN ramps of 1 us and 100 us with vddl at 0, each latch leaked
-       both ways), row power_up_peak, 8.7 mV at worst; the crossings by make crossings.
+       both ways), row power_up_peak, 8.5 mV at worst; the crossings by make crossings.
    * - R6
      - The level shifter at sf, -40 C, VIN 1.98 V and vddl 1.08 V has the hardest ratio.
      - serious
@@ -87,7 +87,7 @@ schematics, unless another run is named.
      - Releasing 10 mA at VIN 1.98 V drives VOUT toward VIN, and no row looks at it.
      - serious
      - Project row release_peak (1.32 V). The transient path's pull-up cuts the second stage and
-       its clamps absorb the rest. The peak is 1.286 to 1.305 V.
+       its clamps absorb the rest. The peak is 1.285 to 1.303 V.
      - step bench, row release_peak at VIN 1.98 V, every corner.
    * - S3
      - A 1:1000 sense copy cannot keep the Cco loop stable at 10 mA.
@@ -100,7 +100,7 @@ schematics, unless another run is named.
      - moderate
      - Confirmed in the first wake run, where VOUT reached regulation 3 us after en. Fixed by the
        bias-line boost during the ramp and the kick at pass_en.
-     - wake bench with rows wake_time_no_load (1.676 us) and wake_overshoot_no_load (0.08 %).
+     - wake bench with rows wake_time_no_load (1.626 us) and wake_overshoot_no_load (0.14 %).
 
 2. Review of the first circuit
 ==============================
@@ -122,7 +122,7 @@ reading. Findings L1 to L3 were measured, T1 to T5 found by reading the changed 
        reached 1.96 V.
      - serious
      - C1 removed, a 25 uA tail at no load, the feed-forward capacitor, and the transient path.
-       Undershoot 113 to 148 mV, release peak 1.285 to 1.303 V.
+       Undershoot 114 to 148 mV, release peak 1.285 to 1.303 V.
      - step bench at every corner, rows undershoot, release_peak and pg_load_step; loop bench at
        0, 0.1, 1 and 10 mA with the path in.
    * - L2
@@ -142,7 +142,7 @@ reading. Findings L1 to L3 were measured, T1 to T5 found by reading the changed 
      - The dc and step benches power up from 0 V in a transient. The loop and PSRR benches give
        node sets for the enables, the soft-start node and the gate, and each of their runs prints
        the shift of its operating point against a settled transient.
-     - rows loop_operating_point (0.014 mV at worst), psrr_operating_point (0.004 mV) and
+     - rows loop_operating_point (0.016 mV at worst), psrr_operating_point (0.005 mV) and
        dc_settled.
    * - T1
      - A coupled sensor sees the soft-start ramp as a release, and a falling en under load as a
@@ -151,7 +151,7 @@ reading. Findings L1 to L3 were measured, T1 to T5 found by reading the changed 
      - The droop side and the drive pull-up are held at rest until pass_en is high and ss has
        passed about 1 V, well after the ramp has passed vref.
      - wake rows at 10 mA and no load at every corner; off bench at 10 mA, row
-       power_down_under_load (11.3 ns at worst).
+       power_down_under_load (23.9 ns at worst).
    * - T2
      - A voltage-coupled clamp grows its current by at most e per 28 to 43 mV.
      - serious
@@ -169,14 +169,14 @@ reading. Findings L1 to L3 were measured, T1 to T5 found by reading the changed 
        1.06 V.
      - moderate
      - pg needs good at five successive edges.
-     - wake bench, row wake_pg_level (1.1915 V at worst).
+     - wake bench, row wake_pg_level (1.1919 V at worst).
    * - T5
      - The deglitch holds pg through a legal dip, and trim code 0 moves the trip.
      - moderate
      - The rule is on pg's rise against 92% of the trimmed target, and pg falls within 350 ns of
        VOUT staying under it.
-     - pg_enable and brown_out benches, rows pg_enable_fall (238.6 ns) and brown_out_fall
-       (277 ns); pgcomp bench, row pg_deglitch. Trim codes other than mid are not run by any bench.
+     - pg_enable and brown_out benches, rows pg_enable_fall (248.3 ns) and brown_out_fall
+       (300.9 ns); pgcomp bench, row pg_deglitch. Trim codes other than mid are not run by any bench.
 
 3. Review of the plan's later work
 ==================================
@@ -203,7 +203,7 @@ named.
      - Current limit from a tenth of the sense diode's current against a reference, pulling the
        soft-start node down (note 1.33). The short settles at 21.0 to 26.0 mA at VIN 1.62 to 1.98 V and 23.5 to 24.5 mA at 2.97 to
        3.63 V, and VOUT returns on the
-       soft-start ramp, peaking at 1.1992 V at worst. The first 420 ns at tt are not limited, 27.4 to 57.1 mA at VIN 1.62 to 1.98 V
+       soft-start ramp, peaking at 1.1991 V at worst. The first 420 ns at tt are not limited, 27.4 to 57.1 mA at VIN 1.62 to 1.98 V
        and 134.6 to 211.8 mA at 2.97 to 3.63 V at their peaks,
        which stays open in signoff/pending (design notes, section 3.1).
      - short bench at every corner of both ranges, rows short_current, short_release_peak,
@@ -215,7 +215,7 @@ named.
      - serious
      - Detector referenced to ground (note 1.30), level shifters widened (note 1.31), each source
        DC alone for the operating point (note 1.32), the hysteresis node held by a cap (note 1.36).
-       The high range wakes in 1.525 to 1.576 us at 10 mA.
+       The high range wakes in 1.525 to 1.575 us at 10 mA.
      - signoff/snap_rail_3v3.toml at 2.97, 3.3 and 3.63 V, every row of the specification restated
        for the range; vddl_detector bench of signoff/datasheet/datasheet.toml; stress bench at
        fast_hot and 3.63 V.
@@ -225,9 +225,10 @@ named.
      - serious
      - pg_enable's levels run apart, the whole-macro benches at a relative tolerance of 1e-3
        (note 1.29), and the high range holds only the benches whose figures move with VIN.
-     - .ci/run prints its user and system time and writes each bench's core-minutes; clean-clone
-       run of 173.0 core-minutes and 27.5 minutes on 8 cores, 3.0 core-minutes over the budget, which
-       stays open (doc/ci_cost.md).
+     - .ci/run prints its user and system time and writes each bench's core-minutes; the last
+       clean-clone run took 348.6 core-minutes and 54.5 minutes on 8 cores, on a machine about 1.6
+       times slower than for the run of 173.0 before it. The budget stays open (doc/ci_cost.md,
+       design notes, section 3.5).
    * - K5
      - pg's next stage in five benches had its output on pg and its input floating, and pg's high
        level read 1.028 V with vddl at 1.2 V.
@@ -241,8 +242,8 @@ named.
      - serious
      - Both thresholds are an NMOS on ss against a bias current, near 0.9 V at any VIN (note 1.28).
      - step_pg bench, a 0.1 to 10 mA step started at pg's rise, both ranges, rows undershoot_at_pg
-       and pg_load_step_at_pg; 103.3 to 135.5 mV at VIN 1.62 to 1.98 V and 88.7 to
-       115.3 mV at 2.97 to 3.63 V.
+       and pg_load_step_at_pg; 99.6 to 136.2 mV at VIN 1.62 to 1.98 V and 89.4 to
+       120.1 mV at 2.97 to 3.63 V.
    * - P2
      - The comparator's deglitch scaled with VIN, 410 ns at 3.3 V and 456 ns at 3.63 V, over the
        350 ns of three rows.
@@ -251,7 +252,7 @@ named.
        and is read by a thin-oxide inverter on vddl, so its delay is C vddl / 2 I in both ranges.
      - pgcomp, pg_enable and brown_out benches in both ranges, rows pg_deglitch, pg_enable_fall and
        brown_out_fall; deglitch 243.1 to 249.5 ns. The brown-out at slow_cold and
-       2.97 V still misses (375.6 ns, design notes, section 3.4) and stands in signoff/pending.
+       2.97 V still misses (379.1 ns, design notes, section 3.4) and stands in signoff/pending.
    * - P5
      - Splitting benches shortens the wall time but not the core-minutes, and a second range would
        not fit beside the first.

@@ -36,34 +36,36 @@ block runs at the same corner, and the logic rows from Icarus and OpenROAD runs 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
 | VOUT, 0 to 10 mA, VIN 1.62 and 1.98 V | 1.1955 to 1.2033 V | 1.164 to 1.236 V | met |
-| VOUT with mismatch, 10 samples at tt | 1.1908 to 1.2054 V | 1.164 to 1.236 V | met |
-| Phase margin, 0 and 10 mA, worse of two probes | 48.83 deg | 45 deg (stretch 60) | met, stretch missed |
-| Phase margin, 0.1 and 1 mA (project row) | 49.11 deg | 45 deg | met |
-| Undershoot, 0.1 to 10 mA in 100 ns | 147.7 mV | 200 mV (stretch 120) | met, stretch missed |
-| Undershoot of the step started at pg's rise (project row) | 135.5 mV | 200 mV | met |
+| VOUT with mismatch, 10 samples at tt | 1.1941 to 1.2055 V | 1.164 to 1.236 V | met |
+| Phase margin, 0 and 10 mA, worse of two probes | 48.85 deg | 45 deg (stretch 60) | met, stretch missed |
+| Phase margin, 0.1 and 1 mA (project row) | 49.00 deg | 45 deg | met |
+| Undershoot, 0.1 to 10 mA in 100 ns | 148.4 mV | 200 mV (stretch 120) | met, stretch missed |
+| Undershoot of the step started at pg's rise (project row) | 136.2 mV | 200 mV | met |
 | Release peak, 10 mA to 0 at VIN 1.98 V (project row) | 1.303 V | 1.32 V | met |
 | pg drops in the load step, and in the step at pg's rise (project rows) | 0, 0 | 0 | met |
 | Wake-up time at 10 mA | 1.725 us | 2 us | met |
 | Wake-up overshoot at 10 mA | 0 % | 5 % | met |
 | Wake-up time with no load (project row) | 1.626 us | 2 us | met |
 | Wake-up overshoot with no load (project row) | 0.14 % | 5 % | met |
+| Second wake 0.4 us after a power-down at 10 mA, 0 and 1 mA: en to pg, overshoot, VOUT after (project rows) | 1.404 to 1.676 us, 0.12 %, 1.1990 to 1.2034 V | 2 us, 5 %, 1.164 to 1.236 V | met |
+| Second wake: pg high under the trip (project row) | 0 ns | 0 | met |
 | VOUT when pg first rises (project row) | 1.1919 V | 1.104 V or more | met |
 | PSRR at 100 kHz, 10 mA | 44.9 dB | 20 dB | met |
 | Quiescent current at tt | 86.7 uA | 120 uA | met |
-| Power-down current at fast_hot | 0.058 uA | 1 uA | met |
+| Power-down current at fast_hot | 0.060 uA | 1 uA | met |
 | Whole circuit regulates after wake-up, tt | 1.1967 V | 1.164 to 1.236 V | met |
 | Whole circuit regulates after wake-up, all corners | 1.1955 V | 1.164 to 1.236 V | met |
 | pg high under 1.104 V, VIN absent then ramped (project row) | 0 | 0 | met |
 | pg high under 1.104 V, enabled with VOUT held at 0 to 1.2 V (project row) | 0 | 0 | met |
-| pg fall after VOUT is held under the trip (project row) | 245.9 ns | 350 ns | met |
-| VOUT peak, VIN ramped with vddl absent (project row) | 8.7 mV | 50 mV | met |
-| Brown-out, VIN to 0.6 V and back at 10 mA: pg fall, pg high under the trip, VOUT after (project rows) | 298.8 ns, 0, 1.1955 V | 350 ns, 0, 1.164 to 1.236 V | met |
-| Pass gate off after the enables fall at 10 mA (project row) | 14.5 ns | 50 ns | met |
+| pg fall after VOUT is held under the trip (project row) | 248.3 ns | 350 ns | met |
+| VOUT peak, VIN ramped with vddl absent (project row) | 8.5 mV | 50 mV | met |
+| Brown-out, VIN to 0.6 V and back at 10 mA: pg fall, pg high under the trip, VOUT after (project rows) | 300.9 ns, 0, 1.1955 V | 350 ns, 0, 1.164 to 1.236 V | met |
+| Pass gate off after the enables fall at 10 mA (project row) | 23.9 ns | 50 ns | met |
 | Power-good trip, falling, mid code (project row) | 1.1055 to 1.1064 V | 1.104 to 1.115 V | met |
 | Power-good deglitch, 1.2 to 1.0 V step (project row) | 248.3 ns | 350 ns | met |
 | pg's level against vddl or vss in every pg bench (project rows) | 0.005 mV | 20 mV | met |
 | VIN current in a 1 ohm short of 2 us after a wake at 10 mA (project row) | 57.1 mA | 30 mA | missed, pending |
-| Short: VOUT peak after the release, pg fall, pg high under the trip, VOUT 2 us after (project rows) | 1.1975 V, 249.3 ns, 0, 1.1954 V | 1.32 V, 350 ns, 0, 1.164 to 1.236 V | met |
+| Short: VOUT peak after the release, pg fall, pg high under the trip, VOUT 2 us after (project rows) | 1.1975 V, 251.4 ns, 0, 1.1954 V | 1.32 V, 350 ns, 0, 1.164 to 1.236 V | met |
 | Model DC output against the whole core, 0 and 10 mA | 0.013 mV | 5 mV | met |
 | Model DC output, 0 and 10 mA, VIN 1.62 to 1.98 V (project row) | 1.1955 to 1.2033 V | 1.164 to 1.236 V | met |
 | Sequencer bench in Icarus, failed checks | 0 | 0 | met |
@@ -71,6 +73,10 @@ block runs at the same corner, and the logic rows from Icarus and OpenROAD runs 
 | Setup slack, slow corner, 5% derate | 4.14 ns | 0 ns or more | met |
 | Hold slack, fast corner, 5% derate | 0.134 ns | 0 ns or more | met |
 | Violations after detailed route | 0 | 0 | met |
+
+The second wake's 1.404 us, at tt and 1 mA, comes from a 20 ns pg pulse as bad released the
+sequencer's last good flop. The same run at a charge tolerance of 1e-16 C gives 1.625 us and no pulse
+(design notes, note 1.40).
 
 The ground current at 10 mA, the VIN current less the load, is 1023 to 1075 uA over the corners
 (iq bench at 10 mA, `signoff sim signoff/snap_rail.toml iq --corner C --at iload=0.01`, which prints
@@ -88,27 +94,28 @@ specification's limits for the range as project rows. The table gives the worst 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
 | VOUT, 0 to 10 mA, VIN 2.97 and 3.63 V | 1.1984 to 1.2038 V | 1.164 to 1.236 V | met |
-| Phase margin, 0 and 10 mA, worse of two probes | 44.21 deg | 45 deg | missed at slow_cold and 10 mA, pending |
-| Phase margin, 0.1 and 1 mA | 48.06 deg | 45 deg | met |
-| Undershoot, 0.1 to 10 mA in 100 ns, and at pg's rise | 136.3 mV, 115.3 mV | 200 mV | met |
+| Phase margin, 0 and 10 mA, worse of two probes | 44.12 deg | 45 deg | missed at slow_cold and 10 mA, pending |
+| Phase margin, 0.1 and 1 mA | 47.89 deg | 45 deg | met |
+| Undershoot, 0.1 to 10 mA in 100 ns, and at pg's rise | 137.0 mV, 120.1 mV | 200 mV | met |
 | Release peak, 10 mA to 0 at VIN 3.63 V | 1.297 V | 1.32 V | met |
-| Wake-up time at 10 mA and with no load | 1.576 us, 1.426 us | 2 us | met |
+| Wake-up time at 10 mA and with no load | 1.575 us, 1.426 us | 2 us | met |
 | Wake-up overshoot at 10 mA and with no load | 0.001 %, 0.10 % | 5 % | met |
-| VOUT when pg first rises | 1.1960 V | 1.104 V or more | met |
+| Second wake 0.4 us after a power-down at 10 mA, 0 and 1 mA: en to pg, overshoot, VOUT after, pg high under the trip | 1.325 to 1.476 us, 0.08 %, 1.2002 to 1.2036 V, 0 ns | 2 us, 5 %, 1.164 to 1.236 V, 0 | met |
+| VOUT when pg first rises | 1.1948 V | 1.104 V or more | met |
 | PSRR at 100 kHz, 10 mA | 47.8 dB | 20 dB | met |
 | Quiescent current at tt | 89.3 uA | 120 uA | met |
-| Power-down current at fast_hot, 3.63 V | 0.073 uA | 1 uA | met |
+| Power-down current at fast_hot, 3.63 V | 0.074 uA | 1 uA | met |
 | Whole circuit regulates after wake-up | 1.1983 V | 1.164 to 1.236 V | met |
-| pg trip, deglitch, fall after VOUT is held under the trip | 1.1052 to 1.1059 V, 249.5 ns, 235.5 ns | 1.104 to 1.115 V, 350 ns, 350 ns | met |
+| pg trip, deglitch, fall after VOUT is held under the trip | 1.1052 to 1.1059 V, 249.5 ns, 236.6 ns | 1.104 to 1.115 V, 350 ns, 350 ns | met |
 | pg high under the trip, at enable and with VIN absent | 0, 0 | 0 | met |
-| Brown-out: pg fall, pg high under the trip | 375.6 ns, 1 | 350 ns, 0 | missed at slow_cold, pending |
+| Brown-out: pg fall, pg high under the trip | 379.1 ns, 1 | 350 ns, 0 | missed at slow_cold, pending |
 | Brown-out: VOUT after | 1.1984 V | 1.164 to 1.236 V | met |
-| VOUT peak, VIN ramped with vddl absent | 11.6 mV | 50 mV | met |
-| Pass gate off after the enables fall at 10 mA | 7.5 ns | 50 ns | met |
+| VOUT peak, VIN ramped with vddl absent | 11.3 mV | 50 mV | met |
+| Pass gate off after the enables fall at 10 mA | 13.2 ns | 50 ns | met |
 | VIN current in a 1 ohm short | 211.8 mA | 30 mA | missed, pending |
-| Short: VOUT peak after the release, pg fall, pg high under the trip, VOUT 2 us after | 1.1992 V, 234.1 ns, 0, 1.1982 V | 1.32 V, 350 ns, 0, 1.164 to 1.236 V | met |
-| Gate-source and gate-drain voltage of any thick-oxide device at 3.63 V | 8.12 V, 7.09 V | 3.3 V | missed, pending |
-| Drain-source voltage of any thick-oxide device at 3.63 V | 8.12 V | 5.3 V | missed, pending |
+| Short: VOUT peak after the release, pg fall, pg high under the trip, VOUT 2 us after | 1.1991 V, 236.1 ns, 0, 1.1982 V | 1.32 V, 350 ns, 0, 1.164 to 1.236 V | met |
+| Gate-source and gate-drain voltage of any thick-oxide device at 3.63 V | 8.17 V, 7.11 V | 3.3 V | missed, pending |
+| Drain-source voltage of any thick-oxide device at 3.63 V | 8.17 V | 5.3 V | missed, pending |
 
 At 3.63 V and 10 mA the pass device drops 2.43 V and dissipates 24.3 mW. A settled short at 3.63 V
 draws 24.5 mA, 89 mW from VIN (short bench at fast_hot).
@@ -124,8 +131,9 @@ row at every corner. doc/datasheet.rst is the macro's datasheet, with the model'
 and wake-up and every curve.
 
 CI has a budget of 170 core-minutes, the user and system time that .ci/run prints at its end. Its
-last run on a clean clone took 173.0 core-minutes and 27.5 minutes on 8 cores, 3.0 core-minutes over
-the budget, which stays open. doc/ci_cost.md gives each bench's runs and core-minutes.
+last run on a clean clone took 348.6 core-minutes and 54.5 minutes on 8 cores, over the budget, which
+stays open. The machine ran about 1.6 times slower than for the run before, which took 173.0
+(design notes, section 3.5). doc/ci_cost.md gives each bench's runs and core-minutes.
 
 ![Load step at tt](doc/step_tt.png)
 
@@ -169,15 +177,16 @@ The whole-circuit runs at the process crossings (sf and fs at -40 and 85 C, VIN 
 doc/crossings_table.md. Its last run met every row at all eight crossings: wake-up in 1.575 to
 1.775 us at 10 mA with no overshoot, VOUT at pg at least 1.1922 V, and a VOUT peak of at most 10.3 mV
 in the power-up with vddl absent (extracted amplifier). That run predates the vddl detector, the
-level shifters and the current limit as built, and has not been repeated on them.
+level shifters, the current limit and the amplifier's hold switches as built, and has not been
+repeated on them.
 
 `make midrange` runs the wake, loop and step benches at VIN 2.5 V, between the two ranges, at the
 three process corners through signoff/midrange/midrange.toml, outside CI, and copies the table to
-doc/midrange_table.md. Its last run met the wake and step rows at every corner (1.676 us, 144.5 mV
-and a release peak of 1.301 V at worst). The loop bench's operating point failed at tt with no load,
-so the table reads the loop row as not measured. The other eleven loop runs give 44.70 deg at worst,
-on the gate probe at slow_cold and 10 mA, under the 45 deg row, as at 2.97 V (design notes, section
-3.2).
+doc/midrange_table.md. Its last run, before the amplifier's hold switches, met the wake and step
+rows at every corner (1.676 us, 144.5 mV and a release peak of 1.301 V at worst). The loop bench's
+operating point failed at tt with no load, so the table reads the loop row as not measured. The
+other eleven loop runs give 44.70 deg at worst, on the gate probe at slow_cold and 10 mA, under the
+45 deg row, as at 2.97 V (design notes, section 3.2).
 
 ## 3. Sign-off
 
