@@ -101,7 +101,7 @@ wake that follows a power-down under load starts from the same state as the firs
 bench wakes at 10 mA, drops en for 0.4 us with the load still drawn, draws 0 or 1 mA from 100 ns
 into the power-down and wakes again. In either range VOUT rises by at most 17.1 mV before pass_en,
 overshoots by at most 0.12% and meets pg in 1.325 to 1.676 us, and pg never stands high over a VOUT
-under the trip. The run at tt, VIN 1.8 V and 1 mA reads 1.404 us, from a simulator pulse on pg
+under the trip (``signoff run`` of each range, amplifier extracted). The run at tt, VIN 1.8 V and 1 mA reads 1.404 us, from a simulator pulse on pg
 (design notes, note 1.40).
 
 3.4 Power-up sequencing
