@@ -51,7 +51,8 @@ vss      supply     ground    ground of both domains
 vout     output     VOUT      regulated 1.20 V, 0 to 10 mA, 50 pF of cap_cmim on chip
 vddl     supply     vddl      always-on logic supply, 1.08 to 1.32 V
 vref     input      VIN       0.6 V reference, drives two PMOS gates
-ibias    input      VIN       2 uA bias current sunk by the macro's input diode
+ibias    input      VIN       2 uA bias current sunk by the macro's input diode, and held
+                              at vss in power-down
 clk      input      vddl      20 MHz sequencer clock
 rst_n    input      vddl      asynchronous reset of the sequencer, active low
 en       input      vddl      enable, asynchronous to clk
@@ -93,8 +94,10 @@ absent every VIN-domain node reads 0, which the comparator's output reads as bad
 --------------
 
 en low clears every flop of the sequencer asynchronously and all enables fall together. The pass
-gate is pulled to VIN within 23.9 ns at 10 mA, and the macro then draws at most 0.060 uA from VIN
-at 1.98 V and 0.074 uA at 3.63 V (fast_hot).
+gate is pulled to VIN within 23.9 ns at 10 mA, and the macro then draws at most 0.060 uA from VIN at
+1.98 V and 0.074 uA at 3.63 V (fast_hot). The ibias pin still sinks the applied 2 uA to vss in
+power-down. The power-down figures are the VIN pin's and do not include it, so the bias source
+should be switched off with en.
 
 While the amplifier is off, its load mirror's gate d1 and both split nodes are held at vss, so a
 wake that follows a power-down under load starts from the same state as the first. The wake_again
@@ -201,7 +204,7 @@ Release peak                                10 to 0 mA, 100 ns,    1.2849    1.2
 PSRR                                        100 kHz, 10 mA         44.86     44.86     47.42     dB        psrr bench
 Quiescent current                           no load                          86.7                uA        iq bench
 Ground current                              10 mA                  1023      1054      1075      uA        iq bench
-Power-down current                          en low                                     0.060     uA        off bench (fast_hot)
+Power-down current                          en low, VIN pin                            0.060     uA        off bench (fast_hot)
 Output noise                                10 Hz to 1 MHz, 0 mA   66.4      76.1      83.6      uV rms    model
 Output noise                                10 Hz to 1 MHz, 10 mA  63.6      70.7      76.9      uV rms    model
 Output noise                                10 Hz to 1 MHz, 0 mA             72.3                uV rms    noise bench
@@ -250,7 +253,8 @@ Release peak                                10 to 0 mA, 100 ns,    1.2804    1.2
 PSRR                                        100 kHz, 10 mA         47.81     47.81     48.02     dB      psrr bench
 Quiescent current                           no load                          89.3                uA      iq bench
 Ground current                              10 mA                  1055      1055      1061      uA      iq bench
-Power-down current                          en low, VIN 3.63 V                         0.074     uA      off bench (fast_hot)
+Power-down current                          en low, VIN pin,                           0.074     uA      off bench (fast_hot)
+                                            VIN 3.63 V
 Wake-up, en to pg                           10 mA, from 0 V        1.525     1.575     1.575     us      wake bench
 Wake-up, en to pg                           no load, from 0 V      1.325     1.375     1.426     us      wake bench
 Wake-up overshoot                           0 and 10 mA            0         0.05      0.10      %       wake bench

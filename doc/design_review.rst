@@ -264,7 +264,7 @@ named.
 =============================
 
 The landed macro was run through a wake after a power-down under load, which no bench had covered.
-W1 was measured in that run.
+W1 was measured in that run. W2 was read from the bias block and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -281,3 +281,8 @@ W1 was measured in that run.
      - serious
      - Switches hold d1, xa and xb at vss while off (note 1.38).
      - wake_again bench, both ranges, four rows.
+   * - W2
+     - The datasheet omitted that ibias, held at vss, still sinks the applied 2 uA in power-down.
+     - minor
+     - Pin table and section 3.3 state it. Power-down rows name the VIN pin.
+     - Read, not run. The off bench keeps bias applied.

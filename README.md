@@ -52,7 +52,7 @@ block runs at the same corner, and the logic rows from Icarus and OpenROAD runs 
 | VOUT when pg first rises (project row) | 1.1919 V | 1.104 V or more | met |
 | PSRR at 100 kHz, 10 mA | 44.9 dB | 20 dB | met |
 | Quiescent current at tt | 86.7 uA | 120 uA | met |
-| Power-down current at fast_hot | 0.060 uA | 1 uA | met |
+| Power-down current at fast_hot, en low, VIN pin | 0.060 uA | 1 uA | met |
 | Whole circuit regulates after wake-up, tt | 1.1967 V | 1.164 to 1.236 V | met |
 | Whole circuit regulates after wake-up, all corners | 1.1955 V | 1.164 to 1.236 V | met |
 | pg high under 1.104 V, VIN absent then ramped (project row) | 0 | 0 | met |
@@ -104,7 +104,7 @@ specification's limits for the range as project rows. The table gives the worst 
 | VOUT when pg first rises | 1.1948 V | 1.104 V or more | met |
 | PSRR at 100 kHz, 10 mA | 47.8 dB | 20 dB | met |
 | Quiescent current at tt | 89.3 uA | 120 uA | met |
-| Power-down current at fast_hot, 3.63 V | 0.074 uA | 1 uA | met |
+| Power-down current at fast_hot, 3.63 V, en low, VIN pin | 0.074 uA | 1 uA | met |
 | Whole circuit regulates after wake-up | 1.1983 V | 1.164 to 1.236 V | met |
 | pg trip, deglitch, fall after VOUT is held under the trip | 1.1052 to 1.1059 V, 249.5 ns, 236.6 ns | 1.104 to 1.115 V, 350 ns, 350 ns | met |
 | pg high under the trip, at enable and with VIN absent | 0, 0 | 0 | met |
