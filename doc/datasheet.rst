@@ -104,20 +104,20 @@ wake that follows a power-down under load starts from the same state as the firs
 bench wakes at 10 mA, drops en for 0.4 us with the load still drawn, draws 0 or 1 mA from 100 ns
 into the power-down and wakes again. In either range VOUT rises by at most 17.1 mV before pass_en,
 overshoots by at most 0.12% and meets pg in 1.325 to 1.676 us, and pg never stands high over a VOUT
-under the trip (``signoff run`` of each range, amplifier extracted). The run at tt, VIN 1.8 V and 1 mA reads 1.404 us, from a simulator pulse on pg
-(design notes, note 1.40).
+under the trip (``signoff run`` of each range, amplifier extracted). The run at tt, VIN 1.8 V and
+1 mA reads 1.404 us, from a simulator pulse on pg (design notes, note 1.40).
 
 3.4 Power-up sequencing
 -----------------------
 
-VIN and vddl may come up in either order. While vddl is absent, the vddl detector on VIN holds
-every level shifter off, the pass gate at VIN and VOUT at vss. VOUT stays under 8.5 mV on a VIN ramp
-of 1 or 100 us to 1.62 to 1.98 V, and under 11.3 mV on a ramp to 2.97 to 3.63 V. The last run at the
-process crossings gave 10.3 mV, but it predates the vddl detector, the level shifters, the
-current limit and the amplifier's hold switches as built. After vddl returns the detector needs time before it accepts an enable, and
-en must not rise before then. The delay from the start of a 1 us
-vddl ramp to the detector's output is given below (vddl_detector bench of
-signoff/datasheet/datasheet.toml, schematic).
+VIN and vddl may come up in either order. While vddl is absent, the vddl detector on VIN holds every
+level shifter off, the pass gate at VIN and VOUT at vss. VOUT stays under 8.5 mV on a VIN ramp of 1
+or 100 us to 1.62 to 1.98 V, and under 11.3 mV on a ramp to 2.97 to 3.63 V. The last run at the
+process crossings gave 10.3 mV, but it predates the vddl detector, the level shifters, the current
+limit and the amplifier's hold switches as built. After vddl returns the detector needs time before
+it accepts an enable, and en must not rise before then. The delay from the start of a 1 us vddl ramp
+to the detector's output is given below (vddl_detector bench of signoff/datasheet/datasheet.toml,
+schematic).
 
 ==========  ===========  ==============  ===============  ============  ================
 Corner      Delay (us)   Trip, rising    Trip, falling    Running       Power-down
@@ -489,8 +489,8 @@ signoff/ea.toml                 the error amplifier's DRC, LVS and open-loop gai
 signoff/pending lists every row that is not met, with its reason, and CI prints it. CI has a budget
 of 170 core-minutes, the user and system time that .ci/run prints at its end. Its last clean-clone
 run took 348.6, over the budget, on a machine about 1.6 times slower than for the run of 173.0
-before it. The cost of each bench is in doc/ci_cost.md. The planted faults below are each applied to a copy by the
-sign-off and must turn a passing row into a failing one.
+before it. The cost of each bench is in doc/ci_cost.md. The planted faults below are each applied to
+a copy by the sign-off and must turn a passing row into a failing one.
 
 ==========================================  =======================================  ================
 Fault                                       Slip                                     Caught by
@@ -501,11 +501,11 @@ tests/faults/layout_dummy_gate              pair's end dummies gated by vref    
 tests/faults/logic_short_hold               pg's hold counts one edge too few        logic_bench
 ==========================================  =======================================  ================
 
-Two runs stay outside CI. ``make crossings`` runs the whole circuit at the process crossings (sf
-and fs at -40 and 85 C, VIN 1.98 V with vddl 1.08 V and VIN 1.62 V with vddl 1.32 V) and writes
+Two runs stay outside CI. ``make crossings`` runs the whole circuit at the process crossings (sf and
+fs at -40 and 85 C, VIN 1.98 V with vddl 1.08 V and VIN 1.62 V with vddl 1.32 V) and writes
 doc/crossings_table.md. ``make midrange`` runs the wake, loop and step benches at VIN 2.5 V, between
 the two ranges, at the three process corners and writes doc/midrange_table.md. Its last run, before
-the amplifier's hold switches, met the wake and step rows, its loop bench's operating point failed at tt with no load, and the other loop
-runs gave 44.70 deg at worst, at slow_cold and 10 mA, under the 45 deg row. The trim codes other
-than the mid code, the noise of the bias current and the reference's own source, and the mismatch on
-the model are not run.
+the amplifier's hold switches, met the wake and step rows, its loop bench's operating point failed
+at tt with no load, and the other loop runs gave 44.70 deg at worst, at slow_cold and 10 mA, under
+the 45 deg row. The trim codes other than the mid code, the noise of the bias current and the
+reference's own source, and the mismatch on the model are not run.
